@@ -1,0 +1,33 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/charge_sampler.toml
+PYTHON ?= python3
+
+.PHONY: all main corners unit generated test clean
+
+all: generated
+
+# generated netlists
+spice/cap_array.spice: tools/gen_cap_array.py
+	$(PYTHON) tools/gen_cap_array.py > $@
+
+generated: spice/cap_array.spice
+
+# the whole circuit at typical: gain, image rejection and power
+main: generated
+	$(SIGNOFF) sim $(CONFIG) main --corner tt
+
+# every transistor bench at the three corners, outside ci
+corners: generated
+	for bench in main oob_iip3 blocker noise cmfb phase_timing; do \
+	  for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; done; done
+
+unit:
+	$(PYTHON) tools/run_unit_tests.py
+
+test: generated unit
+	$(SIGNOFF) run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+* shared bench around the macro: supply, reference, clocks, code, adc load
+* a deck sets .param code and drives sp and sn (source emf of each side)
+
+.include spice/charge_sampler.spice
+
+vdd vdd 0 {vdd}
+
+* reference current with its source impedance
+ibias 0 iref dc 50u
+rbias iref 0 1meg
+cbias iref 0 1p
+
+* 100 ohm differential source, ac-coupled
+rsp sp sp1 50
+rsn sn sn1 50
+ccp sp1 rfp 100p
+ccn sn1 rfn 100p
+
+* 2 ghz clock through 50 ohm, 30 ps edges
+vckp ckp 0 pulse(0 {vdd} 0 30p 30p 220p 500p)
+vckn ckn 0 pulse({vdd} 0 0 30p 30p 220p 500p)
+rckp ckp clkp 50
+rckn ckn clkn 50
+
+* trim code
+vc5 code5 0 dc {vdd*(floor(code/32)-2*floor(code/64))}
+vc4 code4 0 dc {vdd*(floor(code/16)-2*floor(code/32))}
+vc3 code3 0 dc {vdd*(floor(code/8)-2*floor(code/16))}
+vc2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
+vc1 code1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
+vc0 code0 0 dc {vdd*(code-2*floor(code/2))}
+
+* adc input capacitance
+cifip ifip 0 1p
+cifin ifin 0 1p
+cifqp ifqp 0 1p
+cifqn ifqn 0 1p
+
+xdut vdd 0 rfp rfn clkp clkn iref code5 code4 code3 code2 code1 code0 ifip ifin ifqp ifqn charge_sampler
+
+.include phase_start.inc

@@ -1,0 +1,23 @@
+import subprocess
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class GeneratedFiles(unittest.TestCase):
+    def test_cap_array_matches_its_generator(self):
+        made = subprocess.run([sys.executable, str(ROOT / "tools" / "gen_cap_array.py")], capture_output=True, text=True, check=True)
+        self.assertEqual(made.stdout, (ROOT / "spice" / "cap_array.spice").read_text())
+
+    def test_cap_array_code_32_is_56_units(self):
+        text = (ROOT / "spice" / "cap_array.spice").read_text()
+        fixed = text.count(" top vss sky130_fd_pr__cap_mim_m3_1")
+        bit5 = text.count(" top bot5 sky130_fd_pr__cap_mim_m3_1")
+        self.assertEqual(fixed + bit5, 56)
+        self.assertEqual(sum(text.count(f" top bot{bit} ") for bit in range(6)), 63)
+
+
+if __name__ == "__main__":
+    unittest.main()

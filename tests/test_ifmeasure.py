@@ -1,0 +1,310 @@
+import cmath
+import math
+import random
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+TOOLS = Path(__file__).resolve().parents[1] / "tools"
+sys.path.insert(0, str(TOOLS))
+import ifmeasure  # noqa: E402
+
+SCRIPT = TOOLS / "ifmeasure.py"
+FIGURE = re.compile(r"^\s*\S+\s*=\s*\S+")
+
+FRAME = 4e-9
+SLOT = 250e-12
+VDD = 1.8
+FIRST_FRAME = 0.3e-9
+IF = 10e6
+TAU_READ = 40e-12
+RESET_KICK = 0.4
+
+
+def amplitude(dbm):
+    return math.sqrt(2 * 100 * 1e-3 * 10 ** (dbm / 10))
+
+
+def tone(gain_db, dbm, if_hz, phase=0.0):
+    magnitude = 10 ** (gain_db / 20) * amplitude(dbm)
+    return lambda t: magnitude * cmath.exp(1j * (2 * math.pi * if_hz * t + phase))
+
+
+def ramp(x):
+    return min(1.0, max(0.0, x))
+
+
+def pins(value, t):
+    """Held IF pins: settle during the read (slots 10, 11), kicked by the reset (slots 13, 14)."""
+    frame = math.floor((t - FIRST_FRAME) / FRAME)
+    start = FIRST_FRAME + frame * FRAME
+    position = t - start
+    held_before, read_now = value(start), value(start + FRAME)
+    if position < 10 * SLOT:
+        return held_before
+    if position < 12 * SLOT:
+        return read_now + (held_before - read_now) * math.exp(-(position - 10 * SLOT) / TAU_READ)
+    kick = min(ramp((position - 13.2 * SLOT) / 0.2 / SLOT), ramp((14.8 * SLOT - position) / 0.2 / SLOT))
+    return read_now * (1 - RESET_KICK * kick)
+
+
+def read_pulse(t):
+    position = (t - FIRST_FRAME) % FRAME
+    edge = 30e-12
+    rise = ramp((position - 10 * SLOT + edge / 2) / edge)
+    fall = ramp((12 * SLOT + edge / 2 - position) / edge)
+    return VDD * min(rise, fall)
+
+
+def write_record(path, value, stop=420e-9, seed=3, invert_rd=False, negate_q=False,
+                 header="time ifi ifq rd", rd=None):
+    generator = random.Random(seed)
+    lines = [" " + header]
+    t = 0.0
+    while t <= stop:
+        z = pins(value, t)
+        pulse = read_pulse(t) if rd is None else rd(t)
+        if invert_rd:
+            pulse = VDD - pulse
+        q = -z.imag if negate_q else z.imag
+        lines.append(f" {t:.8e} {z.real:.8e} {q:.8e} {pulse:.8e}")
+        t += generator.uniform(5e-12, 45e-12)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(*arguments):
+    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if FIGURE.match(line):
+            name, number = line.split("=")
+            figures[name.strip()] = float(number)
+    return result.returncode, figures, result.stdout
+
+
+def combine(*parts):
+    return lambda t: sum(part(t) for part in parts)
+
+
+def offset(i, q):
+    return lambda t: complex(i, q)
+
+
+class ToneTest(unittest.TestCase):
+    gain_db = 24.5
+    rejection_db = 31.0
+    dbm = -40.0
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "if.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def measure(self, value, **options):
+        write_record(self.path, value, **options)
+        code, figures, _ = run("tone", self.path, "--window", 100e-9, 200e-9, "--dbm", self.dbm)
+        self.assertEqual(code, 0)
+        return figures["gain_db"], figures["image_rejection_db"]
+
+    def wanted(self, sideband=1, scale=1.0):
+        return combine(tone(self.gain_db + 20 * math.log10(scale), self.dbm, sideband * IF, 0.3),
+                       tone(self.gain_db - self.rejection_db, self.dbm, -sideband * IF, 1.1),
+                       offset(3e-3, -2e-3))
+
+    def test_known_answer(self):
+        gain, rejection = self.measure(self.wanted())
+        self.assertAlmostEqual(gain, self.gain_db, delta=0.05)
+        self.assertAlmostEqual(rejection, self.rejection_db, delta=0.05)
+
+    def test_sample_at_end_of_slot_15(self):
+        write_record(self.path, self.wanted())
+        times, _ = ifmeasure.samples(self.path)
+        for t in times:
+            self.assertAlmostEqual(((t - FIRST_FRAME + FRAME / 2) % FRAME) - FRAME / 2, 0.0, delta=2e-12)
+
+    def test_swapped_q_sign(self):
+        gain, rejection = self.measure(self.wanted(), negate_q=True)
+        self.assertAlmostEqual(gain, self.gain_db - self.rejection_db, delta=0.05)
+        self.assertAlmostEqual(rejection, -self.rejection_db, delta=0.05)
+
+    def test_swapped_sideband(self):
+        gain, rejection = self.measure(self.wanted(sideband=-1))
+        self.assertGreater(abs(gain - self.gain_db), 10)
+        self.assertLess(rejection, -10)
+
+    def test_factor_of_two(self):
+        gain, _ = self.measure(self.wanted(scale=2.0))
+        self.assertAlmostEqual(gain, self.gain_db + 6.02, delta=0.05)
+
+    def test_wrong_rd_edge(self):
+        # an inverted rd puts the sample 1 ns after the rising edge, inside the reset kick
+        gain, _ = self.measure(self.wanted(), invert_rd=True)
+        self.assertGreater(abs(gain - self.gain_db), 3)
+
+    def test_rd_glitch_before_window(self):
+        glitch = lambda t: VDD if 20.5e-9 < t < 20.9e-9 else read_pulse(t)
+        gain, rejection = self.measure(self.wanted(), rd=glitch)
+        self.assertAlmostEqual(gain, self.gain_db, delta=0.05)
+        self.assertAlmostEqual(rejection, self.rejection_db, delta=0.05)
+
+    def test_partial_window_with_offset(self):
+        write_record(self.path, combine(tone(self.gain_db, self.dbm, IF, 0.7), offset(0.05, -0.04)))
+        code, figures, _ = run("tone", self.path, "--window", 100e-9, 187e-9, "--dbm", self.dbm)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["gain_db"], self.gain_db, delta=0.05)
+
+        # a plain DFT over the same 22 samples would be visibly off
+        times, values = ifmeasure.window(*ifmeasure.samples(self.path), 100e-9, 187e-9)
+        plain = abs(sum(z * cmath.exp(-2j * math.pi * IF * t) for t, z in zip(times, values))) / len(values)
+        self.assertGreater(abs(20 * math.log10(plain / amplitude(self.dbm)) - self.gain_db), 0.2)
+
+
+class IntermodulationTest(unittest.TestCase):
+    f1, f2 = 1.10e9, 1.19e9
+    gain_db = 24.5
+    tone_dbm = -40.0
+    pair_dbm = -30.0
+    iip3_dbm = -8.0
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "if.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def record(self, im3_scale=1.0):
+        im3_in_dbm = self.pair_dbm - 2 * (self.iip3_dbm - self.pair_dbm) + 20 * math.log10(im3_scale)
+        first = combine(tone(self.gain_db, self.tone_dbm, IF), tone(self.gain_db - 30, self.tone_dbm, -IF),
+                        offset(2e-3, 1e-3))
+        second = combine(tone(self.gain_db - 9, self.pair_dbm, 100e6, 0.2),
+                         tone(self.gain_db - 17, self.pair_dbm, -60e6, 0.5),
+                         tone(self.gain_db - 40, self.pair_dbm, -100e6),
+                         tone(self.gain_db, im3_in_dbm, IF, 1.3),
+                         tone(self.gain_db - 12, im3_in_dbm, 30e6, 2.0),
+                         offset(2e-3, 1e-3))
+        write_record(self.path, lambda t: first(t) if t < 250e-9 else second(t))
+
+    def measure(self):
+        return run("iip3", self.path, "--tone-window", 100e-9, 200e-9, "--tone-dbm", self.tone_dbm,
+                   "--pair-window", 300e-9, 400e-9, "--pair-dbm", self.pair_dbm,
+                   "--pair-freqs", self.f1, self.f2)
+
+    def test_known_answer(self):
+        self.record()
+        code, figures, _ = self.measure()
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["gain_db"], self.gain_db, delta=0.05)
+        self.assertAlmostEqual(figures["im3_dbc"], 2 * (self.pair_dbm - self.iip3_dbm), delta=0.1)
+        self.assertAlmostEqual(figures["iip3_dbm"], self.iip3_dbm, delta=0.1)
+
+    def test_im3_twice_as_large(self):
+        self.record(im3_scale=2.0)
+        code, figures, _ = self.measure()
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["iip3_dbm"], self.iip3_dbm - 3.01, delta=0.1)
+
+
+class DesenseTest(unittest.TestCase):
+    dbm = -40.0
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "if.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def measure(self, clean_db, blocked_db):
+        clean = combine(tone(clean_db, self.dbm, IF), tone(clean_db - 30, self.dbm, -IF))
+        blocked = combine(tone(blocked_db, self.dbm, IF), tone(blocked_db - 30, self.dbm, -IF),
+                          tone(clean_db - 10, -27.0, 100e6, 0.4), tone(clean_db - 45, -27.0, -100e6))
+        write_record(self.path, lambda t: clean(t) if t < 250e-9 else blocked(t))
+        code, figures, _ = run("desense", self.path, "--clean-window", 100e-9, 200e-9,
+                               "--blocked-window", 300e-9, 400e-9, "--dbm", self.dbm,
+                               "--blocker-freq", 1.1e9)
+        self.assertEqual(code, 0)
+        return figures
+
+    def test_loss(self):
+        figures = self.measure(24.5, 23.7)
+        self.assertAlmostEqual(figures["gain_db"], 24.5, delta=0.05)
+        self.assertAlmostEqual(figures["blocked_gain_db"], 23.7, delta=0.05)
+        self.assertAlmostEqual(figures["desense_db"], 0.8, delta=0.05)
+
+    def test_gain_rises(self):
+        figures = self.measure(23.7, 24.5)
+        self.assertAlmostEqual(figures["desense_db"], -0.8, delta=0.05)
+
+
+class FailureTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "if.txt"
+        self.value = tone(24.5, -40.0, IF)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def assertFails(self, *arguments):
+        code, figures, stdout = run(*arguments)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {}, stdout)
+
+    def tone(self, start=100e-9, stop=200e-9):
+        self.assertFails("tone", self.path, "--window", start, stop, "--dbm", -40)
+
+    def test_missing_file(self):
+        self.tone()
+
+    def test_missing_column(self):
+        write_record(self.path, self.value, header="time ifi ifq read")
+        self.tone()
+
+    def test_garbled_line(self):
+        write_record(self.path, self.value)
+        lines = self.path.read_text().splitlines()
+        lines[2000] = lines[2000].replace("e", "x", 1)
+        self.path.write_text("\n".join(lines) + "\n")
+        self.tone()
+
+    def test_short_line(self):
+        write_record(self.path, self.value)
+        lines = self.path.read_text().splitlines()
+        lines[2000] = " ".join(lines[2000].split()[:3])
+        self.path.write_text("\n".join(lines) + "\n")
+        self.tone()
+
+    def test_too_few_samples(self):
+        write_record(self.path, self.value)
+        self.tone(100e-9, 130e-9)
+
+    def test_window_beyond_data(self):
+        write_record(self.path, self.value, stop=180e-9)
+        self.tone()
+
+    def test_rd_glitch_inside_window(self):
+        write_record(self.path, self.value, rd=lambda t: VDD if 149.5e-9 < t < 149.9e-9 else read_pulse(t))
+        self.tone()
+
+    def test_rd_never_moves(self):
+        write_record(self.path, self.value, rd=lambda t: 0.0)
+        self.tone()
+
+    def test_rd_never_falls(self):
+        write_record(self.path, self.value, rd=lambda t: VDD * ramp((t - 50e-9) / 30e-12))
+        self.tone()
+
+    def test_bad_option(self):
+        write_record(self.path, self.value)
+        self.assertFails("tone", self.path, "--window", 100e-9, "--dbm", -40)
+
+
+if __name__ == "__main__":
+    unittest.main()

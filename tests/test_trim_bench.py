@@ -1,0 +1,101 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import ngshared  # noqa: E402
+import trim_bench  # noqa: E402
+
+
+def falling_gain(code):
+    """A gain law of the sampler's shape: 24 dB at code 32, falling as capacitance is added."""
+    import math
+    return 24.0 + 20 * math.log10(56.0 / (24 + code))
+
+
+class Search(unittest.TestCase):
+    def test_lands_on_nearest_code(self):
+        threshold = trim_bench.TARGET_DB - trim_bench.NOMINAL_STEP_DB / 2
+        code = trim_bench.sar_search(lambda trial: falling_gain(trial) > threshold)
+        self.assertEqual(code, 32)
+
+    def test_higher_gain_needs_larger_code(self):
+        threshold = trim_bench.TARGET_DB - trim_bench.NOMINAL_STEP_DB / 2
+        high = trim_bench.sar_search(lambda trial: falling_gain(trial) + 1.0 > threshold)
+        low = trim_bench.sar_search(lambda trial: falling_gain(trial) - 1.0 > threshold)
+        self.assertGreater(high, 32)
+        self.assertLess(low, 32)
+
+    def test_search_pins_at_the_ends(self):
+        self.assertEqual(trim_bench.sar_search(lambda trial: True), 63)
+        self.assertEqual(trim_bench.sar_search(lambda trial: False), 0)
+
+    def test_six_comparisons_msb_first(self):
+        asked = []
+        trim_bench.sar_search(lambda trial: asked.append(trial) or False)
+        self.assertEqual(asked, [32, 16, 8, 4, 2, 1])
+
+
+class HeldCodes(unittest.TestCase):
+    def test_neighbours_clamped(self):
+        self.assertEqual(trim_bench.held_codes(0), [0, 1, 31, 32])
+        self.assertEqual(trim_bench.held_codes(63), [62, 63, 0, 1, 31, 32])
+        self.assertEqual(trim_bench.held_codes(20), [19, 20, 21, 0, 1, 31, 32])
+
+    def test_largest_step_either_order(self):
+        self.assertAlmostEqual(trim_bench.largest_step({0: 30.0, 1: 29.6, 31: 24.2, 32: 24.1}), 0.4)
+        self.assertAlmostEqual(trim_bench.largest_step({0: 30.0, 1: 29.9, 31: 24.6, 32: 24.1}), 0.5)
+
+    def test_no_adjacent_codes_fails(self):
+        with self.assertRaises(trim_bench.TrimError):
+            trim_bench.largest_step({0: 30.0, 5: 29.0})
+
+    def test_windows_follow_each_other(self):
+        spans = trim_bench.windows(3)
+        self.assertEqual(len(spans), 3)
+        for (start, stop), (after, _) in zip(spans, spans[1:]):
+            self.assertAlmostEqual(stop - start, trim_bench.WINDOW_S)
+            self.assertAlmostEqual(after - stop, trim_bench.SETTLE_S)
+
+
+class Failures(unittest.TestCase):
+    def test_missing_environment_fails(self):
+        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+        done = subprocess.run([sys.executable, str(ROOT / "tools" / "trim_bench.py")], capture_output=True, text=True, env=environment, cwd=ROOT)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("gain_db", done.stdout)
+
+    def test_missing_include_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "deck.sp"
+            deck.write_text("title\n.include nothing_here.inc\n")
+            with self.assertRaises(trim_bench.TrimError):
+                trim_bench.inline_includes(deck, Path(folder))
+
+
+class SharedLibrary(unittest.TestCase):
+    def test_alter_between_windows(self):
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "rc.sp"
+            deck.write_text("rc\nv1 a 0 dc 1\nr1 a b 1k\nc1 b 0 1n\n.end\n")
+            session = ngshared.Session()
+            session.load(deck)
+            session.run_until(1e-6, "tran 10n 3u")
+            self.assertAlmostEqual(session.vector("b")[-1], 1.0, places=3)
+            session.command("alter v1 dc=0")
+            session.run_until(2e-6, "tran 10n 3u")
+            self.assertAlmostEqual(session.vector("b")[-1], 0.3679, delta=0.01)
+
+    def test_bad_command_raises(self):
+        session = ngshared.Session()
+        with self.assertRaises(ngshared.SimulationError):
+            session.vector("no_such_vector_here")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,336 @@
+#!/usr/bin/env python3
+
+import argparse
+import bisect
+import cmath
+import math
+import sys
+
+LO_HZ = 1.0e9
+RATE_HZ = 250.0e6
+FRAME_S = 1.0 / RATE_HZ
+SAMPLE_DELAY_S = 1.0e-9
+GRID_TOLERANCE_S = FRAME_S / 16.0
+SOURCE_OHMS = 100.0
+MIN_SAMPLES = 10
+
+WANTED_IF_HZ = 10.0e6
+IMAGE_IF_HZ = -10.0e6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def alias(rf_hz):
+    """IF frequency of z at which an RF frequency appears, in [-rate/2, rate/2)."""
+    shifted = (rf_hz - LO_HZ + RATE_HZ / 2.0) % RATE_HZ - RATE_HZ / 2.0
+    return float(round(shifted))
+
+
+def if_frequencies(rf_tones=()):
+    """DC, the wanted bin and its image, then each tone and its image, without repeats."""
+    frequencies = [0.0, WANTED_IF_HZ, IMAGE_IF_HZ]
+    for tone in rf_tones:
+        for rf in (tone, -tone):
+            frequency = alias(rf)
+            if frequency not in frequencies:
+                frequencies.append(frequency)
+    return frequencies
+
+
+def third_order_products(f1, f2):
+    return [2 * f1 - f2, 2 * f2 - f1, 2 * f1 + f2, 2 * f2 + f1]
+
+
+def amplitude_from_dbm(dbm):
+    """Terminated differential amplitude of a matched source of available power dbm."""
+    return math.sqrt(2.0 * SOURCE_OHMS * 1.0e-3 * 10.0 ** (dbm / 10.0))
+
+
+def dbm_from_amplitude(amplitude):
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * SOURCE_OHMS) / 1.0e-3)
+
+
+# file reading
+
+def read_columns(path, names):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+
+    rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    header = [name.lower() for name in rows[0][1]]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {' '.join(missing)}")
+    indices = [header.index(name) for name in names]
+
+    columns = {name: [] for name in names}
+    for number, fields in rows[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, header has {len(header)}")
+        for name, index in zip(names, indices):
+            try:
+                value = float(fields[index])
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: {fields[index]!r} is not a number")
+            if not math.isfinite(value):
+                raise MeasureError(f"{path} line {number}: {fields[index]!r} is not finite")
+            columns[name].append(value)
+    return columns
+
+
+# sampling
+
+def falling_edges(times, pulse):
+    """Times at which pulse falls through half of its swing."""
+    if len(pulse) < 2:
+        raise MeasureError("rd has fewer than two points")
+    low, high = min(pulse), max(pulse)
+    swing = high - low
+    if swing <= 0.0:
+        raise MeasureError("rd never moves")
+    level = low + 0.5 * swing
+    upper = low + 0.75 * swing
+
+    # an edge counts only after rd has been well above the level, so ringing near
+    # the threshold is not read as a second edge
+    edges = []
+    armed = pulse[0] >= upper
+    for index in range(1, len(pulse)):
+        before, after = pulse[index - 1], pulse[index]
+        if armed and before >= level > after:
+            t0, t1 = times[index - 1], times[index]
+            edges.append(t0 + (before - level) * (t1 - t0) / (before - after))
+            armed = False
+        if after >= upper:
+            armed = True
+    if not edges:
+        raise MeasureError("rd has no falling edge")
+    return edges
+
+
+def interpolate(times, values, instant):
+    index = bisect.bisect_left(times, instant)
+    if index < len(times) and times[index] == instant:
+        return values[index]
+    if index == 0 or index == len(times):
+        raise MeasureError(f"{instant:.6e} s lies outside the data")
+    t0, t1 = times[index - 1], times[index]
+    fraction = (instant - t0) / (t1 - t0)
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def nominal_times(instants):
+    """Snap the sample instants onto the 4 ns output grid.
+
+    An instant off the grid (a start-up glitch of rd) keeps its own time, so a window
+    that holds it fails while windows away from it can still be measured.
+    """
+    first = instants[0]
+    phases = sorted((instant - first + FRAME_S / 2.0) % FRAME_S - FRAME_S / 2.0 for instant in instants)
+    reference = first + phases[len(phases) // 2]
+
+    frames = [round((instant - reference) / FRAME_S) for instant in instants]
+    errors = [instant - reference - frame * FRAME_S for instant, frame in zip(instants, frames)]
+    on_grid = [abs(error) <= GRID_TOLERANCE_S for error in errors]
+    if not any(on_grid):
+        raise MeasureError("no rd edge lies on a 4 ns frame")
+    reference += sum(error for error, good in zip(errors, on_grid) if good) / sum(on_grid)
+    return [reference + frame * FRAME_S if good else instant
+            for instant, frame, good in zip(instants, frames, on_grid)]
+
+
+def samples(path):
+    """Nominal sample times and complex IF samples z = I + jQ of one wrdata file."""
+    columns = read_columns(path, ["time", "ifi", "ifq", "rd"])
+    times = columns["time"]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+
+    instants = [edge + SAMPLE_DELAY_S for edge in falling_edges(times, columns["rd"])]
+    instants = [instant for instant in instants if instant <= times[-1]]
+    if not instants:
+        raise MeasureError(f"{path}: no sample instant lies inside the data")
+    values = [complex(interpolate(times, columns["ifi"], instant),
+                      interpolate(times, columns["ifq"], instant)) for instant in instants]
+    return nominal_times(instants), values
+
+
+def window(times, values, start, stop):
+    """Samples whose nominal time lies in [start, stop), with none missing."""
+    chosen = [(t, z) for t, z in zip(times, values) if start <= t < stop]
+    if len(chosen) < MIN_SAMPLES:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s holds {len(chosen)} samples, "
+                           f"fewer than {MIN_SAMPLES}")
+    chosen_times = [t for t, _ in chosen]
+    gaps = [later - earlier for earlier, later in zip(chosen_times, chosen_times[1:])]
+    if any(abs(gap - FRAME_S) > GRID_TOLERANCE_S for gap in gaps):
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s misses a sample or holds one off the 4 ns grid")
+    if chosen_times[0] - FRAME_S >= start or chosen_times[-1] + FRAME_S < stop:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s reaches beyond the samples")
+    return chosen_times, [z for _, z in chosen]
+
+
+# fitting
+
+def solve(matrix, vector):
+    size = len(vector)
+    rows = [list(matrix[row]) + [vector[row]] for row in range(size)]
+    scale = max(abs(rows[row][row]) for row in range(size))
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-9 * scale:
+            raise MeasureError("the IF frequencies cannot be told apart in this window")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(column + 1, size):
+            factor = rows[row][column] / rows[column][column]
+            for index in range(column, size + 1):
+                rows[row][index] -= factor * rows[column][index]
+    result = [0j] * size
+    for row in reversed(range(size)):
+        total = rows[row][size] - sum(rows[row][index] * result[index] for index in range(row + 1, size))
+        result[row] = total / rows[row][row]
+    return result
+
+
+def fit(times, values, if_freqs):
+    """Complex least-squares amplitudes c_f of z = sum c_f exp(j 2 pi f t), as {f: c_f}."""
+    frequencies = list(if_freqs)
+    if len(set(frequencies)) != len(frequencies):
+        raise MeasureError("an IF frequency is listed twice")
+    if len(times) <= len(frequencies):
+        raise MeasureError(f"{len(times)} samples cannot fit {len(frequencies)} frequencies")
+
+    basis = [[cmath.exp(2j * math.pi * f * t) for f in frequencies] for t in times]
+    size = len(frequencies)
+    gram = [[sum(row[a].conjugate() * row[b] for row in basis) for b in range(size)] for a in range(size)]
+    projection = [sum(row[a].conjugate() * z for row, z in zip(basis, values)) for a in range(size)]
+    amplitudes = solve(gram, projection)
+    for amplitude in amplitudes:
+        if not (math.isfinite(amplitude.real) and math.isfinite(amplitude.imag)):
+            raise MeasureError("the fit is not finite")
+    return dict(zip(frequencies, amplitudes))
+
+
+# figures
+
+def finite(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def decibels(ratio):
+    if ratio <= 0.0 or not math.isfinite(ratio):
+        raise MeasureError("a ratio of zero or infinity has no decibel value")
+    return 20.0 * math.log10(ratio)
+
+
+def tone(times, values, start, stop, dbm, rf_tones=()):
+    """Linear gain and image rejection (dB) of the 1.010 GHz tone in one window."""
+    chosen_times, chosen_values = window(times, values, start, stop)
+    amplitudes = fit(chosen_times, chosen_values, if_frequencies(rf_tones))
+    wanted = abs(amplitudes[WANTED_IF_HZ])
+    image = abs(amplitudes[IMAGE_IF_HZ])
+    if image == 0.0:
+        raise MeasureError("the image bin is exactly zero")
+    return finite("gain", wanted / amplitude_from_dbm(dbm)), decibels(wanted / image)
+
+
+def intermodulation(times, values, start, stop, dbm, f1, f2, gain):
+    """Input-referred IM3 at 2 f1 - f2 relative to one tone (dBc), and IIP3 (dBm)."""
+    im3_hz = alias(2 * f1 - f2)
+    others = [f1, f2] + third_order_products(f1, f2)[1:]
+    if im3_hz == 0.0 or any(alias(sign * rf) == im3_hz for rf in others for sign in (1, -1)):
+        raise MeasureError("the IM3 product shares its IF bin with DC, a tone or another product")
+    frequencies = if_frequencies(others)
+    if im3_hz not in frequencies:
+        frequencies.append(im3_hz)
+
+    chosen_times, chosen_values = window(times, values, start, stop)
+    amplitudes = fit(chosen_times, chosen_values, frequencies)
+    im3_input = abs(amplitudes[im3_hz]) / gain
+    if im3_input <= 0.0:
+        raise MeasureError("no IM3 product")
+    im3_dbc = dbm_from_amplitude(im3_input) - dbm
+    return finite("im3_dbc", im3_dbc), finite("iip3_dbm", dbm - im3_dbc / 2.0)
+
+
+# command line
+
+def print_figures(figures):
+    for name, value in figures:
+        finite(name, value)
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+
+
+def run_tone(arguments):
+    times, values = samples(arguments.file)
+    gain, rejection = tone(times, values, *arguments.window, arguments.dbm)
+    print_figures([("gain_db", decibels(gain)), ("image_rejection_db", rejection)])
+
+
+def run_iip3(arguments):
+    times, values = samples(arguments.file)
+    gain, _ = tone(times, values, *arguments.tone_window, arguments.tone_dbm)
+    im3_dbc, iip3_dbm = intermodulation(times, values, *arguments.pair_window, arguments.pair_dbm,
+                                        *arguments.pair_freqs, gain)
+    print_figures([("gain_db", decibels(gain)), ("im3_dbc", im3_dbc), ("iip3_dbm", iip3_dbm)])
+
+
+def run_desense(arguments):
+    times, values = samples(arguments.file)
+    clean, _ = tone(times, values, *arguments.clean_window, arguments.dbm)
+    blocked, _ = tone(times, values, *arguments.blocked_window, arguments.dbm, [arguments.blocker_freq])
+    gain_db, blocked_db = decibels(clean), decibels(blocked)
+    print_figures([("gain_db", gain_db), ("blocked_gain_db", blocked_db), ("desense_db", gain_db - blocked_db)])
+
+
+def parser():
+    top = argparse.ArgumentParser(description="IF gain, image rejection, IIP3 and desense from a wrdata file")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    single = commands.add_parser("tone", help="gain and image rejection of the 1.010 GHz tone")
+    single.add_argument("file")
+    single.add_argument("--window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
+    single.add_argument("--dbm", type=float, required=True)
+    single.set_defaults(run=run_tone)
+
+    pair = commands.add_parser("iip3", help="gain from a tone window, then IM3 and IIP3 from a two-tone window")
+    pair.add_argument("file")
+    pair.add_argument("--tone-window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
+    pair.add_argument("--tone-dbm", type=float, required=True)
+    pair.add_argument("--pair-window", nargs=2, type=float, required=True, metavar=("T2", "T3"))
+    pair.add_argument("--pair-dbm", type=float, required=True)
+    pair.add_argument("--pair-freqs", nargs=2, type=float, required=True, metavar=("F1", "F2"))
+    pair.set_defaults(run=run_iip3)
+
+    blocker = commands.add_parser("desense", help="gain drop of the 1.010 GHz tone under a blocker")
+    blocker.add_argument("file")
+    blocker.add_argument("--clean-window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
+    blocker.add_argument("--blocked-window", nargs=2, type=float, required=True, metavar=("T2", "T3"))
+    blocker.add_argument("--dbm", type=float, required=True)
+    blocker.add_argument("--blocker-freq", type=float, required=True)
+    blocker.set_defaults(run=run_desense)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"ifmeasure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
