@@ -9,13 +9,13 @@ xp0 pd0 pd0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.1
 xp1 ign pd0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ two units give 100 ua into ign
 xp2 ign pd0 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* common-mode ladder, vcmi = vdd/2 and vcmo = vdd/3
+* common-mode ladder, vcmi = 2 vdd/3 and vcmo = vdd/3
 * unit: w=2 l=8 gives 160 ohm heads + 1340 ohm body = 1.5 kohm, so the ladder
 * draws 200 ua and vcmo sees 2 kohm, low enough for the reset charge of four legs
 xr1 vdd l1 vss sky130_fd_pr__res_high_po w=2 l=8
-xr2 l1 l2 vss sky130_fd_pr__res_high_po w=2 l=8
-xr3 l2 vcmi vss sky130_fd_pr__res_high_po w=2 l=8
-xr4 vcmi vcmo vss sky130_fd_pr__res_high_po w=2 l=8
+xr2 l1 vcmi vss sky130_fd_pr__res_high_po w=2 l=8
+xr3 vcmi l3 vss sky130_fd_pr__res_high_po w=2 l=8
+xr4 l3 vcmo vss sky130_fd_pr__res_high_po w=2 l=8
 xr5 vcmo l5 vss sky130_fd_pr__res_high_po w=2 l=8
 xr6 l5 vss vss sky130_fd_pr__res_high_po w=2 l=8
 
