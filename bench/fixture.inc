@@ -16,9 +16,9 @@ rsn sn sn1 50
 ccp sp1 rfp 100p
 ccn sn1 rfn 100p
 
-* 2 ghz clock through 50 ohm, 30 ps edges
-vckp ckp 0 pulse(0 {vdd} 0 30p 30p 220p 500p)
-vckn ckn 0 pulse({vdd} 0 0 30p 30p 220p 500p)
+* 2 ghz clock through 50 ohm, 30 ps edges; clkp starts high, as phase_start.inc expects
+vckp ckp 0 pulse({vdd} 0 200p 30p 30p 220p 500p)
+vckn ckn 0 pulse(0 {vdd} 200p 30p 30p 220p 500p)
 rckp ckp clkp 50
 rckn ckn clkn 50
 

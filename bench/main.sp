@@ -10,12 +10,10 @@ vsp sp 0 dc 0 sin(0 {amp} 1.010e9)
 vsn sn 0 dc 0 sin(0 {-amp} 1.010e9)
 
 .tran 2p 250n 0 10p
-.meas tran supply_avg avg i(vdd) from=150n to=250n
-.meas tran power_mw param='-supply_avg*vdd*1000'
 
 .control
 set num_threads=1
-save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.read) i(vdd)
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.read) v(vdd) i(vdd)
 run
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
@@ -23,5 +21,9 @@ let rd = v(xdut.read)
 set wr_singlescale
 set wr_vecnames
 wrdata if.txt ifi ifq rd
+meas tran supply_avg avg i(vdd) from=150n to=250n
+meas tran supply_v avg v(vdd) from=150n to=250n
+let power_mw = -supply_avg * supply_v * 1000
+print power_mw
 .endc
 .end
