@@ -15,6 +15,7 @@ vsn sn 0 dc 0 sin(0 {-amp} 1.010e9)
 set num_threads=1
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xdut.read) v(vdd) i(vdd)
 run
+rusage trantime
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
 let rd = v(xdut.read)

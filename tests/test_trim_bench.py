@@ -99,3 +99,20 @@ class SharedLibrary(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class StartUp(unittest.TestCase):
+    def test_spiceinit_lines_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            (Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\n")
+            session = ngshared.Session()
+            session.start_up(folder)
+            deck = Path(folder) / "rc.sp"
+            deck.write_text("rc\nv1 a 0 dc 1\nr1 a 0 1k\n.end\n")
+            session.load(deck)
+            self.assertTrue(any("Compatibility modes selected: hs a" in line for line in session.log))
+
+    def test_missing_spiceinit_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(OSError):
+                ngshared.Session().start_up(folder)

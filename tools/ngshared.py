@@ -3,6 +3,7 @@
 import ctypes
 import math
 import re
+from pathlib import Path
 
 _TEXT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
@@ -49,6 +50,12 @@ class Session:
         errors = [line for line in self.log[before:] if _FATAL.search(line)]
         if code or errors or self._dead:
             raise SimulationError(f"'{text}': " + (errors[0] if errors else self._dead or f"returned {code}"))
+
+    def start_up(self, folder):
+        """Run the .spiceinit of a folder, which the shared library does not read by itself."""
+        for line in (Path(folder) / ".spiceinit").read_text().split("\n"):
+            if line.strip() and not line.lstrip().startswith("*"):
+                self.command(line.strip())
 
     def load(self, path):
         """Make the deck at path the current circuit, with no transient run yet."""

@@ -154,6 +154,8 @@ def main():
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         session = ngshared.Session()
+        session.start_up(os.environ["SPICE_USERINIT_DIR"])
+        session.command("set num_threads=1")
         code, searched = transient(session, folder, root, header, netlist, True, None, SEARCH_VDD)
         codes = held_codes(code)
         _, gains = transient(session, folder, root, header, netlist, False, codes, vdd)
