@@ -14,9 +14,9 @@ class GeneratedFiles(unittest.TestCase):
     def test_cap_array_code_32_is_56_units(self):
         text = (ROOT / "spice" / "cap_array.spice").read_text()
         fixed = text.count(" top vss sky130_fd_pr__cap_mim_m3_1")
-        bit5 = text.count(" top bot5 sky130_fd_pr__cap_mim_m3_1")
+        bit5 = text.count(" group5 vss sky130_fd_pr__cap_mim_m3_1")
         self.assertEqual(fixed + bit5, 56)
-        self.assertEqual(sum(text.count(f" top bot{bit} ") for bit in range(6)), 63)
+        self.assertEqual(sum(text.count(f" group{bit} vss sky130_fd_pr__cap_mim_m3_1") for bit in range(6)), 63)
 
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@ import sys
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86"
 FIXED_UNITS = 24
 
-# bottom-plate switch of each bit: width follows the group so that r*c stays the same
-SWITCHES = {5: (16, 4), 4: (8, 2), 3: (4, 1), 2: (2, 1), 1: (1, 1), 0: (0.5, 1)}
+# top-plate transmission gate of each bit: width follows the group so that r*c stays the same
+GATES = {5: (32, 8), 4: (16, 4), 3: (8, 2), 2: (4, 1), 1: (2, 1), 0: (1, 1)}
 
 
 def junctions(width, fingers):
@@ -29,16 +29,20 @@ def main():
     for index in range(1, FIXED_UNITS + 1):
         lines.append(f"xcf{index} top vss {UNIT}")
 
+    lines += ["", "* each group hangs from the leg through a transmission gate, so an unused group floats",
+              "* with its bottom plate grounded and never sees a forward-biased junction"]
     for bit in range(5, -1, -1):
-        width, fingers = SWITCHES[bit]
+        width, fingers = GATES[bit]
         lines += ["", f"* bit {bit}, {2 ** bit} units"]
         for index in range(1, 2 ** bit + 1):
-            lines.append(f"xc{bit}_{index} top bot{bit} {UNIT}")
-        lines.append(f"xn{bit} bot{bit} b{bit} vss vss sky130_fd_pr__nfet_01v8 w={width:g} l=0.15 nf={fingers} "
-                     f"{junctions(width, fingers)} $ grounds the group, r*c of 48 ohm * 1 pf")
-        lines.append(f"xp{bit} bot{bit} b{bit} vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 "
-                     f"{junctions(0.42, 1)} $ weak keeper holds an unused plate at vdd, reverse-biased")
-        lines.append(f"cw{bit} bot{bit} vss {0.5 + 0.25 * 2 ** bit:g}f $ estimated wiring")
+            lines.append(f"xc{bit}_{index} group{bit} vss {UNIT}")
+        lines.append(f"xbn{bit} bitb{bit} b{bit} vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 {junctions(1, 1)} $ local complement")
+        lines.append(f"xbp{bit} bitb{bit} b{bit} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 {junctions(2, 1)}")
+        lines.append(f"xgn{bit} top b{bit} group{bit} vss sky130_fd_pr__nfet_01v8 w={width:g} l=0.15 nf={fingers} "
+                     f"{junctions(width, fingers)} $ 50 ohm at a 0.6 v leg and 110 ohm at 0.8 v for the 1 pf group")
+        lines.append(f"xgp{bit} top bitb{bit} group{bit} vdd sky130_fd_pr__pfet_01v8 w={width:g} l=0.15 nf={fingers} "
+                     f"{junctions(width, fingers)} $ holds the on-resistance at the top of the leg range")
+        lines.append(f"cw{bit} group{bit} vss {0.5 + 0.25 * 2 ** bit:g}f $ estimated wiring")
 
     lines += ["", "cwt top vss 15f $ estimated wiring of the top plate", "", ".ends cap_array", ""]
     sys.stdout.write("\n".join(lines))
