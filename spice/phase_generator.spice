@@ -126,9 +126,9 @@ xdd udump dump vdd vss phase_inv wn=9 wp=21 nf=4 $ one 16 um switch gate and wir
 * read in slots 10 and 11, reset in 13 and 14
 xrd q2b s2 s1 xread vdd vss phase_nor3 wn=0.42 wp=1.5 $ light load on q2b, timing is loose
 xrs fckb m1b m2 xreset vdd vss phase_nor3 wn=0.42 wp=1.5 $ timing is loose
-xprd xread yread vdd vss phase_inv wn=1 wp=2 $ fan-out of four
-xprs xreset yreset vdd vss phase_inv wn=1 wp=2 $ fan-out of four
-xdrd yread read vdd vss phase_inv wn=3 wp=6 nf=2 $ four gate pairs and an inverter
-xdrs yreset reset vdd vss phase_inv wn=3 wp=6 nf=2 $ four gate pairs and an inverter
+xprd xread yread vdd vss phase_inv wn=2 wp=4 $ fan-out of four
+xprs xreset yreset vdd vss phase_inv wn=2 wp=4 $ fan-out of four
+xdrd yread read vdd vss phase_inv wn=8 wp=16 nf=4 $ four 32 um gates and the local inverter
+xdrs yreset reset vdd vss phase_inv wn=8 wp=16 nf=4 $ four 32 um gates and the local inverter
 
 .ends phase_generator
