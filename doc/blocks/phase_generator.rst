@@ -141,7 +141,7 @@ With these values, the timing testbench checks every slot of the first four fram
 Timing
 ------
 
-The testbench ``phase_timing`` drives clkp and clkn through 50 ohm with 30 ps edges and loads every output with its switch gates (two nfet_01v8_lvt w=12 nf=4 on each phase, one w=16 nf=4 on dump, four nfet_01v8 w=8 nf=2 and an inverter input on read and reset, sources and drains at 0.6 V) and 20 fF (30 fF on read and reset) of estimated wiring. Figures are taken in the third frame, from the schematic. Gaps run from the 50% fall of one window to the 50% rise of the next, over the nine pairs of a frame with both dump edges. The enable margin is the smallest distance between an enable and an edge of the clock at its edge gate, or between hold and te1 or te2. Power is the supply current over frames 1 to 3 times vdd.
+The testbench ``phase_timing`` drives clkp and clkn through 50 ohm with 30 ps edges and loads every output with its switch gates (two nfet_01v8_lvt w=12 nf=4 on each phase, one w=16 nf=4 on dump, four nfet_01v8 w=32 nf=8 and the input of the local inverter (w=4 and 8 on read, 8 and 16 on reset) on read and reset, sources and drains at 0.6 V) and 20 fF (30 fF on read and reset) of estimated wiring. Figures are taken in the third frame, from the schematic. Gaps run from the 50% fall of one window to the 50% rise of the next, over the nine pairs of a frame with both dump edges. The enable margin is the smallest distance between an enable and an edge of the clock at its edge gate, or between hold and te1 or te2. Power is the supply current over frames 1 to 3 times vdd.
 
 .. list-table::
    :header-rows: 1
@@ -179,9 +179,9 @@ The testbench ``phase_timing`` drives clkp and clkn through 50 ohm with 30 ps ed
      - 65.3
    * - Read and reset clearance, ps
      - above 0
-     - 137
-     - 104
-     - 158
+     - 97
+     - 59
+     - 125
    * - Frame, ns
      - 4.0
      - 4.0
@@ -194,13 +194,13 @@ The testbench ``phase_timing`` drives clkp and clkn through 50 ohm with 30 ps ed
      - 178
    * - Power, mW
      - about 5.5 at tt
-     - 3.67
-     - 3.12
-     - 4.37
+     - 3.89
+     - 3.31
+     - 4.65
    * - Sequence errors
      - 0
      - 0
-     - 0
+     - 6
      - 0
 
 The figures come from ``signoff sim signoff/charge_sampler.toml phase_timing`` at each corner.
@@ -212,4 +212,6 @@ The windows lag the clock pins by 207 ps at tt (257 ps at ss_cold), close to one
 
 The gap between windows is set by device ratios and spans 8.2 ps at ss_cold to 23.3 ps at ff_hot. It meets the plan's 5 to 30 ps at the three corners, with about 3 ps to spare at the low end.
 
-The block draws 3.7 mW at tt with its loads, below the plan's 5.5 mW.
+The block draws 3.9 mW at tt with its loads, below the plan's 5.5 mW.
+
+The read and reset gates of the switch bank were widened to 32 um so that a leg is cleared within its reset slots, and their drivers grew to match (xprd, xprs and xdrd, xdrs). Read and reset carry no clock edge, so the heavier load makes them later. At ss_cold they now lag the windows by more than a slot, and the sequence check counts six slots in which read or reset is still high or not yet high at mid-slot. They still overlap neither each other nor a window, with 59 ps to spare before phi_ip. This case is open in ``signoff/pending`` under read-reset-timing.
