@@ -3,7 +3,7 @@ MoreBand charge sampler datasheet
 
 The charge sampler is the receive front end of a SAW-less multi-band radio on SKY130. It downconverts a band around the LO to a complex IF by integrating the RF current in LO quarter periods with the weights +1, -j, -1, +j, so one block mixes, filters and decimates. The LO is half the 2 GHz input clock, the centre frequency follows the clock, and a 6-bit capacitor code trims the conversion gain once in production.
 
-All figures on this page come from the schematic with estimated wire loads. No block is drawn yet.
+All figures on this page come from the schematic with estimated wire loads. No block is drawn yet. Budgets quoted as the plan's come from the document Charge sampler architecture (sections Budgets and Phase timing).
 
 Ports
 -----
@@ -46,6 +46,28 @@ Trim
 
 Each leg is a fixed part of 24 unit MIM cells (32.2 fF each) and six binary groups of the same unit, switched at their bottom plates. An unselected group floats on a weak PMOS keeper at vdd, which keeps the switch junction reverse-biased. Code 32 gives 56 units (1.80 pF), code 0 gives 24 units (+7.3 dB by the capacitor ratio) and code 63 gives 87 units (-3.8 dB). The tester procedure and the SAR trim logic are not built yet. The trim testbench searches with six comparisons, MSB first, at 27 C and 1.8 V of the corner's process, with the threshold half a nominal step below the 24 dB target, and then holds the code at the corner.
 
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Block
+     - Design
+   * - termination
+     - Six res_high_po units of 300 ohm (w=5.73 l=4.0) in parallel from each RF pin to vcmi, because the heads of one unit alone come near 60 ohm. Bench termination_check reads 49.9 ohm per side at 1 GHz (tt).
+   * - transconductor
+     - Folded cascode with an NMOS input pair and resistor-sensing common-mode feedback, described in ``doc/blocks/transconductor.rst``.
+   * - switch_bank
+     - Eight nfet_01v8_lvt integration switches (w=12 nf=4, 107 ohm at a 0.6 V leg) in one row and an nfet_01v8_lvt dump switch (w=16 nf=4). Read gates are nfet_01v8 w=32 with pfet_01v8 w=32 and reset gates nfet_01v8 w=32 with pfet_01v8 w=64, each about 50 ohm near vcmo, driven through local inverters.
+   * - cap_array
+     - One leg: 24 fixed unit cells of cap_mim_m3_1 (w=l=3.86, 32.2 fF) and six binary groups of the same cell, each hung from the leg through a transmission gate whose width follows the group. Written by ``tools/gen_cap_array.py``. Bench output_node reads 2.05 pF for one leg at code 32 with its wiring and gates (tt).
+   * - phase_generator
+     - Static CMOS divide-by-two, Johnson frame counter, retimed enables and sized drivers, described in ``doc/blocks/phase_generator.rst``.
+   * - bias
+     - iref lands on an NMOS diode (w=10 l=1), and a PMOS mirror sources 100 uA into ign. A ladder of six 1.5 kohm res_high_po units sets vcmi at 2 vdd/3 and vcmo at vdd/3, decoupled by 3.6 pF and 1.8 pF of MIM.
+
 Figures
 -------
 
@@ -72,15 +94,15 @@ First cut against the plan
      - bias block, see below
    * - Cs at code 32 (one leg with its wiring)
      - 1.8 pF
-     - 1.92 pF
+     - 2.05 pF
      - bench output_node
    * - Cp, one output
      - at most 0.1 Cs
-     - 169 fF, Cp/Cs = 0.088
+     - 169 fF, Cp/Cs = 0.082
      - bench output_node
    * - Gap between windows
      - 5 to 30 ps
-     - 17.1 to 22.0 ps
+     - 17.1 to 22.0 ps (8.2 to 23.3 ps over the three corners)
      - bench phase_timing
    * - Transconductor input noise
      - 4kT x 62 ohm differential
@@ -88,11 +110,11 @@ First cut against the plan
      - bench transconductor_ac
    * - Power, whole macro
      - 25 mW
-     - 20.4 mW
+     - 20.7 mW
      - bench main
    * - Phase generator power
      - 5.5 mW
-     - 3.67 mW
+     - 3.89 mW
      - bench phase_timing
 
 The input pair needs about 0.8 V of gate-source voltage at its planned current, so a 0.9 V input common mode leaves the 7 mA tail only 0.1 V. The bias ladder therefore taps vcmi at 2 vdd/3 (1.2 V at 1.8 V) instead of vdd/2, and vcmo stays at vdd/3. The ladder draws 200 uA so that vcmo sees 2 kohm during the reset of the legs. The bias block sources 100 uA into the transconductor's ign pin as a current, mirrored 2:1 from iref, and does not yet shape its temperature coefficient.
