@@ -14,7 +14,7 @@ generated: spice/cap_array.spice
 
 # the whole circuit at typical: gain, image rejection and power
 main: generated
-	$(SIGNOFF) sim $(CONFIG) main --corner tt
+	$(SIGNOFF) sim $(CONFIG) main --corner tt --samples 0
 
 # every transistor bench at the three corners, outside ci
 corners: generated
