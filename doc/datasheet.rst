@@ -44,7 +44,7 @@ The conversion gain at the band centre is G = 2 sqrt(2) Gm N Ti / (pi Cs), with 
 Trim
 ----
 
-Each leg is a fixed part of 24 unit MIM cells (32.2 fF each) and six binary groups of the same unit, switched at their bottom plates. An unselected group floats on a weak PMOS keeper at vdd, which keeps the switch junction reverse-biased. Code 32 gives 56 units (1.80 pF), code 0 gives 24 units (+7.3 dB by the capacitor ratio) and code 63 gives 87 units (-3.8 dB). The tester procedure and the SAR trim logic are not built yet. The trim testbench searches with six comparisons, MSB first, at 27 C and 1.8 V of the corner's process, with the threshold half a nominal step below the 24 dB target, and then holds the code at the corner.
+Each leg is a fixed part of 24 unit MIM cells (32.2 fF each) and six binary groups of the same unit, switched at their bottom plates. An unselected group floats on a weak PMOS keeper at vdd, which keeps the switch junction reverse-biased. Code 32 gives 56 units (1.80 pF), code 0 gives 24 units (+7.3 dB by the capacitor ratio) and code 63 gives 87 units (-3.8 dB). In the CI run the trim testbench measures code 0 at +3.8 dB about code 32 at tt (26.15 against 22.38 dB). Code 63 is not among the measured codes, so the low end of the range is not shown yet. The tester procedure and the SAR trim logic are not built yet. The trim testbench searches with six comparisons, MSB first, at 27 C and 1.8 V of the corner's process, with the threshold half a nominal step below the 24 dB target, and then holds the code at the corner.
 
 Blocks
 ------
@@ -71,7 +71,69 @@ Blocks
 Figures
 -------
 
-FIGURES_PLACEHOLDER
+Figures come from the CI run of ``signoff run`` on the schematic with estimated wiring, at the corners of the specification (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -40 C, high resistance and capacitance; ff_hot: ff, 1.9 V, 85 C, low resistance and capacitance). The tone is 1.010 GHz at -30 dBm with LO at 1 GHz, and code 32 unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Image rejection, dB
+     - at least 25
+     - 31.2
+     - 37.4
+     - 31.8
+   * - Untrimmed gain, dB
+     - at least 20
+     - 22.3
+     - 15.6
+     - 20.1
+   * - Trimmed gain, dB (code)
+     - 22 to 26
+     - 23.9 (16)
+     - 16.4 (9)
+     - 21.8 (11)
+   * - Largest trim step, dB
+     - at most 0.5
+     - 0.15
+     - 0.37
+     - 0.11
+   * - Out-of-band IIP3, dBm
+     - at least -12
+     - -7.9
+     - -11.5
+     - -9.5
+   * - Desense under a -27 dBm blocker, dB
+     - at most 1
+     - 0.24
+     - -0.63
+     - 0.35
+   * - Noise figure (estimate), dB
+     - at most 12
+     - 13.1
+     - 11.8
+     - 14.8
+   * - Supply power, mW
+     - at most 28 at tt
+     - 20.7
+     - 17.3
+     - 23.0
+   * - CMFB phase margin, deg
+     - at least 45
+     - 110
+     - no crossing
+     - no crossing
+
+The noise figure is an estimate from ``.noise`` of the termination and transconductor, folded through the sampler's alias response, plus the kT/C of reset and read. ngspice has no periodic noise analysis. At tt the transconductor's share of the noise factor is 14.8, against 6.2 in the plan's budget.
+
+.. image:: plots/if_output_tt.png
+   :alt: I and Q samples over 100 ns and the spectrum of I + jQ, tt
+
+The plot is made by ``tools/plot_datasheet.py`` from the IF samples of bench main at tt in the CI run. The wanted tone sits at +10 MHz with Q lagging I, and its image at -10 MHz is 31 dB lower.
 
 First cut against the plan
 --------------------------

@@ -16,7 +16,35 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `spice/`,
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures of the CI run of this revision on 2026-12-21 (`bash .ci/run` on a clean clone, `signoff run` over the schematic with estimated wiring, stock ngspice). The verdict of that run is SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
+
+| Row of the specification | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Main function, image rejection (code 32) | at least 25 dB | 31.2 dB | 37.4 dB | 31.8 dB | met |
+| Main function with mismatch, 6 samples at tt | at least 25 dB | 30.3 to 31.2 dB | | | met |
+| Untrimmed gain, code 32 | at least 20 dB | 22.3 dB | 15.6 dB | 20.1 dB | missed at ss_cold |
+| Conversion gain, trimmed at 27 C and 1.8 V, held | 22 to 26 dB | 23.9 dB (code 16) | 16.4 dB (code 9) | 21.8 dB (code 11) | missed at ss_cold and ff_hot |
+| Trim step | at most 0.5 dB | 0.15 dB | 0.37 dB | 0.11 dB | met |
+| Out-of-band IIP3 (1.10 and 1.19 GHz) | at least -12 dBm | -7.9 dBm | -11.5 dBm | -9.5 dBm | met |
+| Out-of-band IIP3, stretch at tt | at least -8 dBm | -7.9 dBm | | | met |
+| Desense under a -27 dBm blocker at 1.1 GHz | at most 1 dB | 0.24 dB | -0.63 dB | 0.35 dB | met |
+| Noise figure (estimate from .noise, alias folding and kT/C) | at most 12 dB | 13.1 dB | 11.8 dB | 14.8 dB | missed at tt and ff_hot |
+| Supply power at tt | at most 28 mW | 20.7 mW | | | met |
+| CMFB phase margin, worst of integrating and dumping load | at least 45 deg | 110 deg | no crossing | no crossing | missed at ss_cold and ff_hot |
+| In-band IIP3 (model) | at least -15 dBm | | | | model not built |
+| Model agreement | at most 1 dB | | | | model not built |
+| Trim logic bench, reset test, slack, routing | | | | | logic not built |
+
+A negative desense is a gain rise under the blocker. At ss_cold and ff_hot the transconductor's common-mode feedback runs out of range, which is behind the misses there.
+
+| Quantity (schematic, tt) | Figure | Run |
+|---|---|---|
+| Cp of one output, every switch open | 169 fF | bench output_node |
+| Cs of one leg at code 32, with its gates and wiring | 2.05 pF | bench output_node |
+| Cp/Cs | 0.082 | bench output_node |
+| Gap between adjacent windows | 17.1 to 22.0 ps (8.2 to 23.3 ps over the three corners) | bench phase_timing |
+| CPU time of one 250 ns main transient | 336 s (transient analysis time reported by ngspice, with seven other runs on the machine) | bench main, tt, in the CI run above |
+| Wall time of the whole CI run | 1974 s (33 minutes); the trim bench, about 33 minutes a corner, is the critical path | the CI run above, on 8 cores |
 
 ## Commands
 
