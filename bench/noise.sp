@@ -1,8 +1,8 @@
 noise estimate: .noise spectra of termination and transconductor, source transfer and gm at 1.010 ghz
 
 vdd vdd 0 {vdd}
-vcmi vcmi 0 0.9
-vcmo vcmo 0 0.6
+vcmi vcmi 0 {2*vdd/3}
+vcmo vcmo 0 {vdd/3}
 iign vdd ign 100u
 
 * 100 ohm differential source, balanced about ground, ac-coupled

@@ -1,6 +1,6 @@
 transconductor gm, output resistance, noise, supply and core iip3
 .options sparse
-.param vcmi=1.15 vcmo=0.6
+.param vcmi={2*vdd/3} vcmo={vdd/3}
 .param pin_dbm=-20
 .csparam pin_dbm={pin_dbm}
 .param tone={sqrt(8*100*1e-3*pow(10, pin_dbm/10))}

@@ -114,9 +114,9 @@ Figures come from the CI run of ``signoff run`` on the schematic with estimated 
      - 0.35
    * - Noise figure (estimate), dB
      - at most 12
-     - 13.1
-     - 11.8
-     - 14.8
+     - 12.2
+     - 10.6
+     - 13.9
    * - Supply power, mW
      - at most 28 at tt
      - 20.7
@@ -128,7 +128,7 @@ Figures come from the CI run of ``signoff run`` on the schematic with estimated 
      - no crossing
      - no crossing
 
-The noise figure is an estimate from ``.noise`` of the termination and transconductor, folded through the sampler's alias response, plus the kT/C of reset and read. ngspice has no periodic noise analysis. At tt the transconductor's share of the noise factor is 14.8, against 6.2 in the plan's budget.
+The noise figure is an estimate from ``.noise`` of the termination and transconductor, folded through the sampler's alias response, plus the kT/C of reset and read. ngspice has no periodic noise analysis. At tt the transconductor's share of the noise factor is 11.6, against 6.2 in the plan's budget.
 
 .. image:: plots/if_output_tt.png
    :alt: I and Q samples over 100 ns and the spectrum of I + jQ, tt

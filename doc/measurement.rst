@@ -205,7 +205,7 @@ The estimate leaves out the charge partition of the integration and dump switche
 Results
 ~~~~~~~
 
-The figures below come from the schematic (bench noise, one run per corner, with the transconductor and termination as they stood at this writing). The specification allows at most 12 dB.
+The figures below come from the schematic (bench noise, one run per corner, with vcmi at 2 vdd/3 and vcmo at vdd/3 as the bias ladder makes them). The specification allows at most 12 dB.
 
 .. list-table::
    :header-rows: 1
@@ -219,25 +219,25 @@ The figures below come from the schematic (bench noise, one run per corner, with
      - f_ktc
      - gm at 1.010 GHz (mS)
    * - tt
-     - 13.09
-     - 1.19
-     - 2.27
-     - 14.81
-     - 1.08
-     - 32.8
+     - 12.24
+     - 1.16
+     - 2.25
+     - 11.57
+     - 0.78
+     - 38.6
    * - ss_cold
-     - 11.82
-     - 1.17
-     - 1.58
-     - 10.61
-     - 0.85
-     - 31.0
+     - 10.56
+     - 1.14
+     - 1.56
+     - 7.20
+     - 0.48
+     - 41.4
    * - ff_hot
-     - 14.81
-     - 1.18
-     - 3.07
-     - 23.01
-     - 1.99
-     - 28.2
+     - 13.94
+     - 1.17
+     - 3.05
+     - 18.13
+     - 1.41
+     - 33.4
 
-The noise figure misses the limit at tt and ff_hot. The plan expected 10.6 dB at tt with a transconductor share of 6.2 (2.47 x 2.5). At tt the input pair alone folds to a share of 8.8 and the NMOS output sinks to 3.5, and gm at 1.010 GHz is 32.8 mS against the planned 44 mS, which also lifts f_ktc to 1.08. The folded source share stays below the white 1.48 because the coupling capacitors and the input capacitance filter the source noise away from 1.010 GHz. Less than 0.4% of F is taken beyond the 40 GHz sweep at every corner.
+The noise figure misses the limit at tt and ff_hot. The plan expected 10.6 dB at tt with a transconductor share of 6.2 (2.47 x 2.5), against 11.6 here, and gm at 1.010 GHz is 38.6 mS against the planned 44 mS, which also lifts f_ktc. The folded source share stays below the white 1.48 because the coupling capacitors and the input capacitance filter the source noise away from 1.010 GHz. Less than 0.4% of F is taken beyond the 40 GHz sweep at every corner.

@@ -43,9 +43,9 @@ class Search(unittest.TestCase):
 
 class HeldCodes(unittest.TestCase):
     def test_neighbours_clamped(self):
-        self.assertEqual(trim_bench.held_codes(0), [0, 1, 31, 32])
+        self.assertEqual(trim_bench.held_codes(0), [0, 1, 31, 32, 63])
         self.assertEqual(trim_bench.held_codes(63), [62, 63, 0, 1, 31, 32])
-        self.assertEqual(trim_bench.held_codes(20), [19, 20, 21, 0, 1, 31, 32])
+        self.assertEqual(trim_bench.held_codes(20), [19, 20, 21, 0, 1, 31, 32, 63])
 
     def test_largest_step_either_order(self):
         self.assertAlmostEqual(trim_bench.largest_step({0: 30.0, 1: 29.6, 31: 24.2, 32: 24.1}), 0.4)

@@ -10,8 +10,9 @@ import sys
 
 CELL = "transconductor"
 BREAK_NET = "cmsense"
-VCMI = 1.15
-VCMO = 0.6
+# common modes of the bias ladder, 2 vdd/3 and vdd/3
+VCMI_SHARE = 2.0 / 3.0
+VCMO_SHARE = 1.0 / 3.0
 IGN = 100e-6
 
 SWEEP = "ac dec 40 1e3 1e11"
@@ -215,7 +216,7 @@ def bench_deck(header, netlist, loop_file, loop_name, ports, vdd):
     if ports[:8] != ["vdd", "vss", "inp", "inn", "outp", "outn", "vcmo", "ign"]:
         raise LoopError("unexpected ports of the transconductor: " + " ".join(ports))
     deck = [f"cmfb loop gain\n.include {header}\n.include {netlist}\n.include {loop_file}\n",
-            f"vsup vdd 0 {vdd}\nvcmi vcmi 0 {VCMI}\nvcmo vcmo 0 {VCMO}\n"]
+            f"vsup vdd 0 {vdd}\nvcmi vcmi 0 {VCMI_SHARE * vdd:.6g}\nvcmo vcmo 0 {VCMO_SHARE * vdd:.6g}\n"]
     vectors = []
     for tag in LOADS:
         inner, outer = f"gate_{tag}", f"sense_{tag}"

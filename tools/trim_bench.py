@@ -38,8 +38,8 @@ def sar_search(above, bits=BITS):
 
 
 def held_codes(code):
-    """The held code and its neighbours, then the steps that are always measured, clamped and without repeats."""
-    wanted = [code - 1, code, code + 1, 0, 1, 31, 32]
+    """The held code and its neighbours, the steps that are always measured and the top of the range, clamped and without repeats."""
+    wanted = [code - 1, code, code + 1, 0, 1, 31, 32, CODES - 1]
     return list(dict.fromkeys(min(max(value, 0), CODES - 1) for value in wanted))
 
 
@@ -169,6 +169,8 @@ def main():
     print(f"trim_code = {code}")
     print(f"gain_db = {gains[code]:.4f}")
     print(f"step_db = {largest_step(gains):.4f}")
+    print(f"range_up_db = {gains[0] - gains[32]:.4f}")
+    print(f"range_down_db = {gains[CODES - 1] - gains[32]:.4f}")
     return 0
 
 

@@ -28,7 +28,7 @@ Figures of the CI run of this revision on 2026-12-21 (`bash .ci/run` on a clean 
 | Out-of-band IIP3 (1.10 and 1.19 GHz) | at least -12 dBm | -7.9 dBm | -11.5 dBm | -9.5 dBm | met |
 | Out-of-band IIP3, stretch at tt | at least -8 dBm | -7.9 dBm | | | met |
 | Desense under a -27 dBm blocker at 1.1 GHz | at most 1 dB | 0.24 dB | -0.63 dB | 0.35 dB | met |
-| Noise figure (estimate from .noise, alias folding and kT/C) | at most 12 dB | 13.1 dB | 11.8 dB | 14.8 dB | missed at tt and ff_hot |
+| Noise figure (estimate from .noise, alias folding and kT/C) | at most 12 dB | 12.2 dB | 10.6 dB | 13.9 dB | missed at tt and ff_hot |
 | Supply power at tt | at most 28 mW | 20.7 mW | | | met |
 | CMFB phase margin, worst of integrating and dumping load | at least 45 deg | 110 deg | no crossing | no crossing | missed at ss_cold and ff_hot |
 | In-band IIP3 (model) | at least -15 dBm | | | | model not built |
