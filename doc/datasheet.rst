@@ -44,7 +44,7 @@ The conversion gain at the band centre is G = 2 sqrt(2) Gm N Ti / (pi Cs), with 
 Trim
 ----
 
-Each leg is a fixed part of 24 unit MIM cells (32.2 fF each) and six binary groups of the same unit, switched at their bottom plates. An unselected group floats on a weak PMOS keeper at vdd, which keeps the switch junction reverse-biased. Code 32 gives 56 units (1.80 pF), code 0 gives 24 units (+7.3 dB by the capacitor ratio) and code 63 gives 87 units (-3.8 dB). In the CI run the trim testbench measures code 0 at +3.8 dB about code 32 at tt (26.15 against 22.38 dB). Code 63 is not among the measured codes, so the low end of the range is not shown yet. The tester procedure and the SAR trim logic are not built yet. The trim testbench searches with six comparisons, MSB first, at 27 C and 1.8 V of the corner's process, with the threshold half a nominal step below the 24 dB target, and then holds the code at the corner.
+Each leg is a fixed part of 24 unit MIM cells (32.2 fF each) and six binary groups of the same unit, switched at their bottom plates. An unselected group floats on a weak PMOS keeper at vdd, which keeps the switch junction reverse-biased. Code 32 gives 56 units (1.80 pF), code 0 gives 24 units (+7.3 dB by the capacitor ratio) and code 63 gives 87 units (-3.8 dB). In the CI run the trim testbench measures code 0 at +3.8 dB and code 63 at -2.3 dB about code 32 at tt, so the range falls short of the plan's -3.5 dB at the low end. At ss_cold and ff_hot the range is +0.3 and -1.7 dB and +3.1 and -1.7 dB. The tester procedure and the SAR trim logic are not built yet. The trim testbench searches with six comparisons, MSB first, at 27 C and 1.8 V of the corner's process, with the threshold half a nominal step below the 24 dB target, and then holds the code at the corner.
 
 Blocks
 ------

@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `spice/`,
 
 ## Results
 
-Figures of the CI run of this revision on 2026-12-21 (`bash .ci/run` on a clean clone, `signoff run` over the schematic with estimated wiring, stock ngspice). The verdict of that run is SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
+Figures of the CI run of revision 530c578 on 2026-12-21 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` over the schematic with estimated wiring, stock ngspice). Later revisions change only documents. The verdict of that run is SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -43,8 +43,9 @@ A negative desense is a gain rise under the blocker. At ss_cold and ff_hot the t
 | Cs of one leg at code 32, with its gates and wiring | 2.05 pF | bench output_node |
 | Cp/Cs | 0.082 | bench output_node |
 | Gap between adjacent windows | 17.1 to 22.0 ps (8.2 to 23.3 ps over the three corners) | bench phase_timing |
-| CPU time of one 250 ns main transient | 336 s (transient analysis time reported by ngspice, with seven other runs on the machine) | bench main, tt, in the CI run above |
-| Wall time of the whole CI run | 1974 s (33 minutes); the trim bench, about 33 minutes a corner, is the critical path | the CI run above, on 8 cores |
+| Trim range about code 32 (codes 0 and 63) | +3.8 and -2.3 dB (ss_cold +0.3 and -1.7, ff_hot +3.1 and -1.7) | bench trim, held transient |
+| CPU time of one 250 ns main transient | 382 s (transient analysis time reported by ngspice, with seven other runs on the machine) | bench main, tt, in the CI run above |
+| Wall time of the whole CI run | 2039 s (34 minutes); the trim bench, about 34 minutes a corner, is the critical path | the CI run above, on 8 cores |
 
 ## Commands
 
