@@ -1,8 +1,6 @@
 import cmath
 import math
 import random
-import re
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -11,9 +9,10 @@ from pathlib import Path
 TOOLS = Path(__file__).resolve().parents[1] / "tools"
 sys.path.insert(0, str(TOOLS))
 import ifmeasure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import run_script  # noqa: E402
 
 SCRIPT = TOOLS / "ifmeasure.py"
-FIGURE = re.compile(r"^\s*\S+\s*=\s*\S+")
 
 FRAME = 4e-9
 SLOT = 250e-12
@@ -76,14 +75,7 @@ def write_record(path, value, stop=420e-9, seed=3, invert_rd=False, negate_q=Fal
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if FIGURE.match(line):
-            name, number = line.split("=")
-            figures[name.strip()] = float(number)
-    return result.returncode, figures, result.stdout
+    return run_script(SCRIPT, *arguments)
 
 
 def combine(*parts):
@@ -94,10 +86,8 @@ def offset(i, q):
     return lambda t: complex(i, q)
 
 
-class ToneTest(unittest.TestCase):
-    gain_db = 24.5
-    rejection_db = 31.0
-    dbm = -40.0
+class RecordTest(unittest.TestCase):
+    """Each test writes its record into a folder of its own."""
 
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -105,6 +95,12 @@ class ToneTest(unittest.TestCase):
 
     def tearDown(self):
         self.folder.cleanup()
+
+
+class ToneTest(RecordTest):
+    gain_db = 24.5
+    rejection_db = 31.0
+    dbm = -40.0
 
     def measure(self, value, **options):
         write_record(self.path, value, **options)
@@ -165,19 +161,12 @@ class ToneTest(unittest.TestCase):
         self.assertGreater(abs(20 * math.log10(plain / amplitude(self.dbm)) - self.gain_db), 0.2)
 
 
-class IntermodulationTest(unittest.TestCase):
+class IntermodulationTest(RecordTest):
     f1, f2 = 1.10e9, 1.19e9
     gain_db = 24.5
     tone_dbm = -40.0
     pair_dbm = -30.0
     iip3_dbm = -8.0
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.path = Path(self.folder.name) / "if.txt"
-
-    def tearDown(self):
-        self.folder.cleanup()
 
     def record(self, im3_scale=1.0):
         im3_in_dbm = self.pair_dbm - 2 * (self.iip3_dbm - self.pair_dbm) + 20 * math.log10(im3_scale)
@@ -211,15 +200,8 @@ class IntermodulationTest(unittest.TestCase):
         self.assertAlmostEqual(figures["iip3_dbm"], self.iip3_dbm - 3.01, delta=0.1)
 
 
-class DesenseTest(unittest.TestCase):
+class DesenseTest(RecordTest):
     dbm = -40.0
-
-    def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.path = Path(self.folder.name) / "if.txt"
-
-    def tearDown(self):
-        self.folder.cleanup()
 
     def measure(self, clean_db, blocked_db):
         clean = combine(tone(clean_db, self.dbm, IF), tone(clean_db - 30, self.dbm, -IF))
@@ -243,14 +225,10 @@ class DesenseTest(unittest.TestCase):
         self.assertAlmostEqual(figures["desense_db"], -0.8, delta=0.05)
 
 
-class FailureTest(unittest.TestCase):
+class FailureTest(RecordTest):
     def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.path = Path(self.folder.name) / "if.txt"
+        super().setUp()
         self.value = tone(24.5, -40.0, IF)
-
-    def tearDown(self):
-        self.folder.cleanup()
 
     def assertFails(self, *arguments):
         code, figures, stdout = run(*arguments)

@@ -1,6 +1,5 @@
 import cmath
 import math
-import re
 import subprocess
 import sys
 import tempfile
@@ -10,9 +9,10 @@ from pathlib import Path
 TOOLS = Path(__file__).resolve().parents[1] / "tools"
 sys.path.insert(0, str(TOOLS))
 import noisefold  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import run_script  # noqa: E402
 
 SCRIPT = TOOLS / "noisefold.py"
-FIGURE = re.compile(r"^\s*\S+\s*=\s*\S+")
 
 K = 1.380649e-23
 RATE = 250e6
@@ -72,13 +72,7 @@ def write_run(folder, source_gain, termination, transconductor, gm=0.03, celsius
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if FIGURE.match(line):
-            name, number = line.split("=")
-            figures[name.strip()] = float(number)
-    return result.returncode, figures, result.stdout
+    return run_script(SCRIPT, folder)
 
 
 def source_density(gain):

@@ -29,7 +29,6 @@ class Session:
         self._dead = None
         self._library = ctypes.CDLL(library)
         self._library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
-        self._library.ngSpice_CurPlot.restype = ctypes.c_char_p
         # keep the callbacks alive as long as the session
         self._callbacks = (_TEXT(self._text), _TEXT(lambda text, ident, user: 0), _EXIT(self._exit))
         self._library.ngSpice_Init(*self._callbacks, None, None, None, None)

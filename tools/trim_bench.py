@@ -123,28 +123,36 @@ def measure_window(session, folder, span, tran):
     return ifmeasure.decibels(gain)
 
 
-def transient(session, folder, root, header, netlist, search, codes_or_search, vdd):
-    """One transient. For the search, codes_or_search decides each next code; else it lists the codes."""
-    first = 1 << (BITS - 1) if search else codes_or_search[0]
-    session.load(write_deck(folder, root, header, netlist, search, first))
+def start_transient(session, folder, root, header, netlist, search, first_code, count):
+    """Load a deck for count windows and return the tran command that runs them."""
+    session.load(write_deck(folder, root, header, netlist, search, first_code))
     session.command("save ifip ifin ifqp ifqn xdut.read")
-    count = BITS if search else len(codes_or_search)
     spans = windows(count)
-    tran = f"tran 2p {spans[-1][1] + 1e-9:.6e} 0 10p"
+    return spans, f"tran 2p {spans[-1][1] + 1e-9:.6e} 0 10p"
+
+
+def search(session, folder, root, header, netlist):
+    """The SAR search in one transient at 27 C and 1.8 V. Returns the code and the gain of every trial."""
+    spans, tran = start_transient(session, folder, root, header, netlist, True, 1 << (BITS - 1), BITS)
+    step = iter(spans)
     gains = {}
-    if search:
-        step = iter(spans)
 
-        def above(code):
-            set_code(session, code, vdd)
-            gains[code] = measure_window(session, folder, next(step), tran)
-            return gains[code] > TARGET_DB - NOMINAL_STEP_DB / 2
+    def above(code):
+        set_code(session, code, SEARCH_VDD)
+        gains[code] = measure_window(session, folder, next(step), tran)
+        return gains[code] > TARGET_DB - NOMINAL_STEP_DB / 2
 
-        return sar_search(above), gains
-    for code, span in zip(codes_or_search, spans):
+    return sar_search(above), gains
+
+
+def hold(session, folder, root, header, netlist, codes, vdd):
+    """The listed codes, one window each, in one transient at the corner."""
+    spans, tran = start_transient(session, folder, root, header, netlist, False, codes[0], len(codes))
+    gains = {}
+    for code, span in zip(codes, spans):
         set_code(session, code, vdd)
         gains[code] = measure_window(session, folder, span, tran)
-    return None, gains
+    return gains
 
 
 def main():
@@ -156,9 +164,10 @@ def main():
         session = ngshared.Session()
         session.start_up(os.environ["SPICE_USERINIT_DIR"])
         session.command("set num_threads=1")
-        code, searched = transient(session, folder, root, header, netlist, True, None, SEARCH_VDD)
-        codes = held_codes(code)
-        _, gains = transient(session, folder, root, header, netlist, False, codes, vdd)
+        code, searched = search(session, folder, root, header, netlist)
+        gains = hold(session, folder, root, header, netlist, held_codes(code), vdd)
+        figures = {"trim_code": code, "gain_db": gains[code], "step_db": largest_step(gains),
+                   "range_up_db": gains[0] - gains[32], "range_down_db": gains[CODES - 1] - gains[32]}
     except (KeyError, ValueError, OSError, TrimError, ngshared.SimulationError, ifmeasure.MeasureError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
@@ -166,11 +175,8 @@ def main():
         print(f"search code {trial}: {gain:.3f} dB")
     for held, gain in gains.items():
         print(f"held code {held}: {gain:.3f} dB")
-    print(f"trim_code = {code}")
-    print(f"gain_db = {gains[code]:.4f}")
-    print(f"step_db = {largest_step(gains):.4f}")
-    print(f"range_up_db = {gains[0] - gains[32]:.4f}")
-    print(f"range_down_db = {gains[CODES - 1] - gains[32]:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
