@@ -36,6 +36,9 @@ cifin ifin 0 1p
 cifqp ifqp 0 1p
 cifqn ifqn 0 1p
 
-xdut vdd 0 rfp rfn clkp clkn iref code5 code4 code3 code2 code1 code0 ifip ifin ifqp ifqn charge_sampler
+* adc clock pin
+cframe frame 0 20f
+
+xdut vdd 0 rfp rfn clkp clkn iref code5 code4 code3 code2 code1 code0 ifip ifin ifqp ifqn frame charge_sampler
 
 .include phase_start.inc

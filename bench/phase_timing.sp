@@ -12,7 +12,8 @@ vclkn clkn_source 0 pulse(0 {vdd} 200p 30p 30p 220p 500p)
 rclkp clkp_source clkp 50
 rclkn clkn_source clkn 50
 
-xdut vdd 0 clkp clkn phi_ip phi_qn phi_in phi_qp dump read reset phase_generator
+xdut vdd 0 clkp clkn phi_ip phi_qn phi_in phi_qp dump read reset frame phase_generator
+cframe frame 0 30f
 
 * frame state of slot 14, to match clkp high at time zero
 .ic v(xdut.q1)={vdd} v(xdut.q2)={vdd} v(xdut.m1)={vdd} v(xdut.s1)={vdd} v(xdut.m2)=0 v(xdut.s2)=0

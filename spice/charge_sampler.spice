@@ -1,14 +1,14 @@
 * quadrature band-pass fir charge sampler, top level
 
 .subckt charge_sampler vdd vss rfp rfn clkp clkn iref code5 code4 code3 code2 code1 code0
-+ ifip ifin ifqp ifqn
++ ifip ifin ifqp ifqn frame
 
 xterm rfp rfn vcmi vss termination
 xbias vdd vss iref ign vcmi vcmo bias
 xgm vdd vss rfp rfn outp outn vcmo ign transconductor
 xsw vdd vss outp outn csip csin csqp csqn ifip ifin ifqp ifqn vcmo
 + phi_ip phi_qn phi_in phi_qp dump read reset switch_bank
-xphase vdd vss clkp clkn phi_ip phi_qn phi_in phi_qp dump read reset phase_generator
+xphase vdd vss clkp clkn phi_ip phi_qn phi_in phi_qp dump read reset frame phase_generator
 
 * four sampling legs
 xcip csip vdd vss code5 code4 code3 code2 code1 code0 cap_array
@@ -37,5 +37,6 @@ cwifip ifip vss 10f
 cwifin ifin vss 10f
 cwifqp ifqp vss 10f
 cwifqn ifqn vss 10f
+cwframe frame vss 10f
 
 .ends charge_sampler

@@ -62,7 +62,7 @@ xknb qb enb xb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xkpb qb en xb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends phase_dlatch
 
-.subckt phase_generator vdd vss clkp clkn phi_ip phi_qn phi_in phi_qp dump read reset
+.subckt phase_generator vdd vss clkp clkn phi_ip phi_qn phi_in phi_qp dump read reset frame
 
 * clock inputs
 xckp clkp ckpb vdd vss phase_inv wn=5 wp=10 nf=2 $ three edge gates and wiring
@@ -122,6 +122,10 @@ xdin uin phi_in vdd vss phase_inv wn=12 wp=28 nf=4 $ two 12 um switch gates and 
 xdqn uqn phi_qn vdd vss phase_inv wn=12 wp=28 nf=4 $ two 12 um switch gates and wiring, 40 ps edges at ss_cold
 xdqp uqp phi_qp vdd vss phase_inv wn=12 wp=28 nf=4 $ two 12 um switch gates and wiring, 40 ps edges at ss_cold
 xdd udump dump vdd vss phase_inv wn=9 wp=21 nf=4 $ one 16 um switch gate and wiring
+
+* adc clock, rising where dump falls at the end of slot 15
+xfa udump framea vdd vss phase_inv wn=0.5 wp=1 $ light tap on the dump merge
+xfb framea frame vdd vss phase_inv wn=2 wp=4 $ adc clock pin and its wiring
 
 * read in slots 10 and 11, reset in 13 and 14
 xrd q2b s2 s1 xread vdd vss phase_nor3 wn=0.42 wp=1.5 $ light load on q2b, timing is loose
