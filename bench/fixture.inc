@@ -1,5 +1,5 @@
 * shared bench around the macro: supply, reference, clocks, code, adc load
-* a deck sets .param code and drives sp and sn (source emf of each side)
+* a deck sets .param code, drives sp and sn (source emf of each side) and starts the phase generator
 
 .include spice/charge_sampler.spice
 
@@ -16,7 +16,7 @@ rsn sn sn1 50
 ccp sp1 rfp 100p
 ccn sn1 rfn 100p
 
-* 2 ghz clock through 50 ohm, 30 ps edges; clkp starts high, as phase_start.inc expects
+* 2 ghz clock through 50 ohm, 30 ps edges, clkp high until 200 ps
 vckp ckp 0 pulse({vdd} 0 200p 30p 30p 220p 500p)
 vckn ckn 0 pulse(0 {vdd} 200p 30p 30p 220p 500p)
 rckp ckp clkp 50
@@ -41,4 +41,3 @@ cframe frame 0 20f
 
 xdut vdd 0 rfp rfn clkp clkn iref code5 code4 code3 code2 code1 code0 ifip ifin ifqp ifqn frame charge_sampler
 
-.include phase_start.inc

@@ -50,23 +50,24 @@ def pins(value, t):
     return read_now * (1 - RESET_KICK * kick)
 
 
-def read_pulse(t):
-    position = (t - FIRST_FRAME) % FRAME
+def frame_pulse(t):
+    """The frame port: high in slots 0 to 7, rising at the end of slot 15."""
+    position = (t - FIRST_FRAME + SLOT) % FRAME - SLOT
     edge = 30e-12
-    rise = ramp((position - 10 * SLOT + edge / 2) / edge)
-    fall = ramp((12 * SLOT + edge / 2 - position) / edge)
+    rise = ramp((position + edge / 2) / edge)
+    fall = ramp((8 * SLOT + edge / 2 - position) / edge)
     return VDD * min(rise, fall)
 
 
-def write_record(path, value, stop=420e-9, seed=3, invert_rd=False, negate_q=False,
-                 header="time ifi ifq rd", rd=None):
+def write_record(path, value, stop=420e-9, seed=3, invert_frame=False, negate_q=False,
+                 header="time ifi ifq frame", frame=None):
     generator = random.Random(seed)
     lines = [" " + header]
     t = 0.0
     while t <= stop:
         z = pins(value, t)
-        pulse = read_pulse(t) if rd is None else rd(t)
-        if invert_rd:
+        pulse = frame_pulse(t) if frame is None else frame(t)
+        if invert_frame:
             pulse = VDD - pulse
         q = -z.imag if negate_q else z.imag
         lines.append(f" {t:.8e} {z.real:.8e} {q:.8e} {pulse:.8e}")
@@ -138,14 +139,21 @@ class ToneTest(RecordTest):
         gain, _ = self.measure(self.wanted(scale=2.0))
         self.assertAlmostEqual(gain, self.gain_db + 6.02, delta=0.05)
 
-    def test_wrong_rd_edge(self):
-        # an inverted rd puts the sample 1 ns after the rising edge, inside the reset kick
-        gain, _ = self.measure(self.wanted(), invert_rd=True)
+    def test_inverted_frame_samples_mid_frame(self):
+        write_record(self.path, self.wanted(), invert_frame=True)
+        times, _ = ifmeasure.samples(self.path)
+        for t in times:
+            self.assertAlmostEqual((t - FIRST_FRAME) % FRAME, 8 * SLOT, delta=2e-12)
+
+    def test_frame_edge_in_reset_slots(self):
+        # an adc clock that rises in slot 14 samples the pins while the reset kicks them
+        late = lambda t: frame_pulse(t - 14 * SLOT)
+        gain, _ = self.measure(self.wanted(), frame=late)
         self.assertGreater(abs(gain - self.gain_db), 3)
 
-    def test_rd_glitch_before_window(self):
-        glitch = lambda t: VDD if 20.5e-9 < t < 20.9e-9 else read_pulse(t)
-        gain, rejection = self.measure(self.wanted(), rd=glitch)
+    def test_frame_glitch_before_window(self):
+        glitch = lambda t: VDD if 22.5e-9 < t < 22.9e-9 else frame_pulse(t)
+        gain, rejection = self.measure(self.wanted(), frame=glitch)
         self.assertAlmostEqual(gain, self.gain_db, delta=0.05)
         self.assertAlmostEqual(rejection, self.rejection_db, delta=0.05)
 
@@ -242,7 +250,7 @@ class FailureTest(RecordTest):
         self.tone()
 
     def test_missing_column(self):
-        write_record(self.path, self.value, header="time ifi ifq read")
+        write_record(self.path, self.value, header="time ifi ifq rd")
         self.tone()
 
     def test_garbled_line(self):
@@ -267,16 +275,16 @@ class FailureTest(RecordTest):
         write_record(self.path, self.value, stop=180e-9)
         self.tone()
 
-    def test_rd_glitch_inside_window(self):
-        write_record(self.path, self.value, rd=lambda t: VDD if 149.5e-9 < t < 149.9e-9 else read_pulse(t))
+    def test_frame_glitch_inside_window(self):
+        write_record(self.path, self.value, frame=lambda t: VDD if 151.5e-9 < t < 151.9e-9 else frame_pulse(t))
         self.tone()
 
-    def test_rd_never_moves(self):
-        write_record(self.path, self.value, rd=lambda t: 0.0)
+    def test_frame_never_moves(self):
+        write_record(self.path, self.value, frame=lambda t: 0.0)
         self.tone()
 
-    def test_rd_never_falls(self):
-        write_record(self.path, self.value, rd=lambda t: VDD * ramp((t - 50e-9) / 30e-12))
+    def test_frame_never_rises(self):
+        write_record(self.path, self.value, frame=lambda t: VDD * ramp((50e-9 - t) / 30e-12))
         self.tone()
 
     def test_bad_option(self):

@@ -1,4 +1,7 @@
+import cmath
+import math
 import os
+import random
 import subprocess
 import sys
 import tempfile
@@ -14,18 +17,32 @@ import trim_bench  # noqa: E402
 
 def falling_gain(code):
     """A gain law of the sampler's shape: 24 dB at code 32, falling as capacitance is added."""
-    import math
-    return 24.0 + 20 * math.log10(56.0 / (24 + code))
+    units = trim_bench.gen_cap_array.FIXED_UNITS
+    return 24.0 + 20 * math.log10((units + 32) / (units + code))
 
 
 class Search(unittest.TestCase):
     def test_lands_on_nearest_code(self):
-        threshold = trim_bench.TARGET_DB - trim_bench.NOMINAL_STEP_DB / 2
+        threshold = trim_bench.threshold_db()
         code = trim_bench.sar_search(lambda trial: falling_gain(trial) > threshold)
         self.assertEqual(code, 32)
 
+    def test_nearest_code_either_side(self):
+        # gains a third of a step above and below the target land on the code itself
+        step = trim_bench.nominal_step_db()
+        for shift in (step / 3, -step / 3):
+            code = trim_bench.sar_search(lambda trial: falling_gain(trial) + shift > trim_bench.threshold_db())
+            self.assertEqual(code, 32, shift)
+        code = trim_bench.sar_search(lambda trial: falling_gain(trial) + 0.6 * step > trim_bench.threshold_db())
+        self.assertEqual(code, 33)
+
+    def test_threshold_is_half_a_step_below_target(self):
+        units = trim_bench.gen_cap_array.FIXED_UNITS + 32
+        self.assertAlmostEqual(trim_bench.TARGET_DB - trim_bench.threshold_db(),
+                               10 * math.log10((units + 1) / units), places=9)
+
     def test_higher_gain_needs_larger_code(self):
-        threshold = trim_bench.TARGET_DB - trim_bench.NOMINAL_STEP_DB / 2
+        threshold = trim_bench.threshold_db()
         high = trim_bench.sar_search(lambda trial: falling_gain(trial) + 1.0 > threshold)
         low = trim_bench.sar_search(lambda trial: falling_gain(trial) - 1.0 > threshold)
         self.assertGreater(high, 32)
@@ -63,6 +80,51 @@ class HeldCodes(unittest.TestCase):
             self.assertAlmostEqual(after - stop, trim_bench.SETTLE_S)
 
 
+class SettlingWindows(unittest.TestCase):
+    """IF pins that settle with the read pole, a gain step at each code change and a -28 dBc image."""
+
+    POLE = 0.45
+    GAINS = [10 ** (db / 20) for db in (24.0, 27.5, 20.5)]
+
+    def record(self, path):
+        spans = trim_bench.windows(len(self.GAINS))
+        changes = [start - trim_bench.SETTLE_S for start, _ in spans]
+        frame = trim_bench.ifmeasure.FRAME_S
+        amplitude = trim_bench.ifmeasure.amplitude_from_dbm(trim_bench.TONE_DBM)
+        generator = random.Random(5)
+        held, lines = 0j, ["time ifi ifq frame"]
+        first = 1.3e-9
+        edges = [first + k * frame for k in range(int(spans[-1][1] / frame) + 2)]
+        for edge in edges:
+            code = sum(edge - frame > change for change in changes) - 1
+            gain = self.GAINS[max(code, 0)]
+            tone = gain * amplitude * (cmath.exp(2j * math.pi * 10e6 * edge)
+                                       + 10 ** (-28 / 20) * cmath.exp(-2j * math.pi * 10e6 * edge + 0.7j))
+            held = self.POLE * held + (1 - self.POLE) * (tone + 0.004)
+            for offset in (-0.3e-9, -0.05e-9, 0.0, 0.05e-9, 1.5e-9):
+                level = 1.8 if 0.0 <= offset < 1.0e-9 else 0.0
+                t = edge + offset + generator.uniform(0, 1e-12)
+                lines.append(f"{t:.12e} {held.real:.9e} {held.imag:.9e} {level:.3e}")
+        path.write_text("\n".join(lines) + "\n")
+
+    def test_each_window_reads_its_own_gain(self):
+        omega = 2 * math.pi * 10e6 * trim_bench.ifmeasure.FRAME_S
+        pole = abs((1 - self.POLE) / (1 - self.POLE * cmath.exp(-1j * omega)))
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "if.txt"
+            self.record(path)
+            times, values = trim_bench.ifmeasure.samples(str(path))
+            for gain, span in zip(self.GAINS, trim_bench.windows(len(self.GAINS))):
+                measured, rejection = trim_bench.ifmeasure.tone(times, values, *span, trim_bench.TONE_DBM)
+                self.assertAlmostEqual(20 * math.log10(measured / (gain * pole)), 0.0, delta=0.03)
+                self.assertAlmostEqual(rejection, 28.0, delta=0.3)
+
+    def test_windows_hold_twelve_samples_after_seven_frames(self):
+        frame = trim_bench.ifmeasure.FRAME_S
+        self.assertGreaterEqual(trim_bench.SETTLE_S, 7 * frame - 1e-15)
+        self.assertGreaterEqual(trim_bench.WINDOW_S, 12 * frame - 1e-15)
+
+
 class Failures(unittest.TestCase):
     def test_missing_environment_fails(self):
         environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
@@ -97,9 +159,6 @@ class SharedLibrary(unittest.TestCase):
             session.vector("no_such_vector_here")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class StartUp(unittest.TestCase):
     def test_spiceinit_lines_run(self):
@@ -116,3 +175,7 @@ class StartUp(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(OSError):
                 ngshared.Session().start_up(folder)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -9,7 +9,6 @@ import sys
 LO_HZ = 1.0e9
 RATE_HZ = 250.0e6
 FRAME_S = 1.0 / RATE_HZ
-SAMPLE_DELAY_S = 1.0e-9
 GRID_TOLERANCE_S = FRAME_S / 16.0
 SOURCE_OHMS = 100.0
 MIN_SAMPLES = 10
@@ -87,31 +86,31 @@ def read_columns(path, names):
 
 # sampling
 
-def falling_edges(times, pulse):
-    """Times at which pulse falls through half of its swing."""
+def rising_edges(times, pulse):
+    """Times at which pulse rises through half of its swing."""
     if len(pulse) < 2:
-        raise MeasureError("rd has fewer than two points")
+        raise MeasureError("frame has fewer than two points")
     low, high = min(pulse), max(pulse)
     swing = high - low
     if swing <= 0.0:
-        raise MeasureError("rd never moves")
+        raise MeasureError("frame never moves")
     level = low + 0.5 * swing
-    upper = low + 0.75 * swing
+    lower = low + 0.25 * swing
 
-    # an edge counts only after rd has been well above the level, so ringing near
+    # an edge counts only after frame has been well below the level, so ringing near
     # the threshold is not read as a second edge
     edges = []
-    armed = pulse[0] >= upper
+    armed = pulse[0] <= lower
     for index in range(1, len(pulse)):
         before, after = pulse[index - 1], pulse[index]
-        if armed and before >= level > after:
+        if armed and before < level <= after:
             t0, t1 = times[index - 1], times[index]
-            edges.append(t0 + (before - level) * (t1 - t0) / (before - after))
+            edges.append(t0 + (level - before) * (t1 - t0) / (after - before))
             armed = False
-        if after >= upper:
+        if after <= lower:
             armed = True
     if not edges:
-        raise MeasureError("rd has no falling edge")
+        raise MeasureError("frame has no rising edge")
     return edges
 
 
@@ -129,7 +128,7 @@ def interpolate(times, values, instant):
 def nominal_times(instants):
     """Snap the sample instants onto the 4 ns output grid.
 
-    An instant off the grid (a start-up glitch of rd) keeps its own time, so a window
+    An instant off the grid (a start-up glitch of frame) keeps its own time, so a window
     that holds it fails while windows away from it can still be measured.
     """
     first = instants[0]
@@ -140,7 +139,7 @@ def nominal_times(instants):
     errors = [instant - reference - frame * FRAME_S for instant, frame in zip(instants, frames)]
     on_grid = [abs(error) <= GRID_TOLERANCE_S for error in errors]
     if not any(on_grid):
-        raise MeasureError("no rd edge lies on a 4 ns frame")
+        raise MeasureError("no frame edge lies on a 4 ns grid")
     reference += sum(error for error, good in zip(errors, on_grid) if good) / sum(on_grid)
     return [reference + frame * FRAME_S if good else instant
             for instant, frame, good in zip(instants, frames, on_grid)]
@@ -148,15 +147,12 @@ def nominal_times(instants):
 
 def samples(path):
     """Nominal sample times and complex IF samples z = I + jQ of one wrdata file."""
-    columns = read_columns(path, ["time", "ifi", "ifq", "rd"])
+    columns = read_columns(path, ["time", "ifi", "ifq", "frame"])
     times = columns["time"]
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise MeasureError(f"{path}: time runs backwards")
 
-    instants = [edge + SAMPLE_DELAY_S for edge in falling_edges(times, columns["rd"])]
-    instants = [instant for instant in instants if instant <= times[-1]]
-    if not instants:
-        raise MeasureError(f"{path}: no sample instant lies inside the data")
+    instants = rising_edges(times, columns["frame"])
     values = [complex(interpolate(times, columns["ifi"], instant),
                       interpolate(times, columns["ifq"], instant)) for instant in instants]
     return nominal_times(instants), values

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Gain trim of the whole macro: SAR search at 27 C and 1.8 V, then the held code at the corner."""
 
+import math
 import os
 import re
 import sys
@@ -8,23 +9,36 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import gen_cap_array  # noqa: E402
 import ifmeasure  # noqa: E402
 import ngshared  # noqa: E402
 
 TARGET_DB = 24.0
-NOMINAL_STEP_DB = 0.15
 TONE_DBM = -30.0
-START_S = 30e-9
-SETTLE_S = 20e-9
-WINDOW_S = 60e-9
 BITS = 6
 CODES = 1 << BITS
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27.0
 
+# the if pins settle with a pole of cadc / (cadc + cs) per frame, 0.45 at code 0
+START_S = 30e-9
+SETTLE_S = 7 * ifmeasure.FRAME_S
+WINDOW_S = 12 * ifmeasure.FRAME_S
+
 
 class TrimError(Exception):
     pass
+
+
+def nominal_step_db(code=CODES // 2):
+    """Gain step of one unit at a code, from the capacitor ratio alone."""
+    units = gen_cap_array.FIXED_UNITS + code
+    return 20 * math.log10((units + 1) / units)
+
+
+def threshold_db():
+    """Half a step below the target, so that the search lands on the nearest code."""
+    return TARGET_DB - nominal_step_db() / 2
 
 
 def sar_search(above, bits=BITS):
@@ -87,92 +101,108 @@ def header_lines(header, search):
     return "\n".join(kept + [f".temp {SEARCH_TEMP:g}", f".param vdd={SEARCH_VDD:g}"])
 
 
-def write_deck(folder, root, header, netlist, search, first_code):
-    amplitude = ifmeasure.amplitude_from_dbm(TONE_DBM)
-    text = "\n".join([
-        "trim bench of the charge sampler",
-        header_lines(header, search),
-        Path(netlist).read_text(),
-        f".param code={first_code}",
-        inline_includes(root / "bench" / "fixture.inc", root),
-        f"vsp sp 0 dc 0 sin(0 {amplitude:.6e} 1.010e9)",
-        f"vsn sn 0 dc 0 sin(0 {-amplitude:.6e} 1.010e9)",
-        ".end",
-    ])
-    path = folder / ("search.sp" if search else "held.sp")
-    path.write_text(text + "\n")
-    return path
+class Bench:
+    """One libngspice session on the whole macro, with the corner's header and netlist from signoff."""
+
+    def __init__(self):
+        self.root = Path.cwd()
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.session = ngshared.Session()
+        self.session.start_up(os.environ["SPICE_USERINIT_DIR"])
+        self.session.command("set num_threads=1")
+        self.tran = None
+
+    def load(self, name, search, parameters, source):
+        """Write and load a deck: the macro in its fixture, parameters, and a source file of bench/."""
+        text = "\n".join([
+            f"{name} of the charge sampler",
+            header_lines(self.header, search),
+            Path(self.netlist).read_text(),
+            *(f".param {key}={value:.6g}" for key, value in parameters.items()),
+            inline_includes(self.root / "bench" / "fixture.inc", self.root),
+            inline_includes(self.root / "bench" / "phase_start.inc", self.root),
+            inline_includes(self.root / "bench" / source, self.root),
+            ".end",
+        ])
+        path = self.folder / f"{name}.sp"
+        path.write_text(text + "\n")
+        self.session.load(path)
+        self.session.command("save ifip ifin ifqp ifqn frame")
+
+    def start(self, stop_s):
+        self.tran = f"tran 2p {stop_s:.6e} 0 10p"
+
+    def set_code(self, code, vdd):
+        for bit in range(BITS):
+            level = vdd if code >> bit & 1 else 0.0
+            self.session.command(f"alter vc{bit} dc={level:g}")
+
+    def record(self, stop_s):
+        """Run to stop_s and return the IF samples so far, also written to if.txt."""
+        self.session.run_until(stop_s, self.tran)
+        data = self.folder / "if.txt"
+        columns = [self.session.vector(name) for name in ("time", "ifip", "ifin", "ifqp", "ifqn", "frame")]
+        with open(data, "w") as stream:
+            stream.write("time ifi ifq frame\n")
+            for time, ip, im, qp, qm, frame in zip(*columns):
+                stream.write(f"{time:.12e} {ip - im:.9e} {qp - qm:.9e} {frame:.6e}\n")
+        return ifmeasure.samples(str(data))
+
+    def gain_db(self, span):
+        times, values = self.record(span[1])
+        gain, _ = ifmeasure.tone(times, values, span[0], span[1], TONE_DBM)
+        return ifmeasure.decibels(gain)
 
 
-def set_code(session, code, vdd):
-    for bit in range(BITS):
-        level = vdd if code >> bit & 1 else 0.0
-        session.command(f"alter vc{bit} dc={level:g}")
-
-
-def measure_window(session, folder, span, tran):
-    session.run_until(span[1], tran)
-    data = folder / "if.txt"
-    columns = [session.vector(name) for name in ("time", "ifip", "ifin", "ifqp", "ifqn", "xdut.read")]
-    with open(data, "w") as stream:
-        stream.write("time ifi ifq rd\n")
-        for time, ip, im, qp, qm, rd in zip(*columns):
-            stream.write(f"{time:.12e} {ip - im:.9e} {qp - qm:.9e} {rd:.6e}\n")
-    times, values = ifmeasure.samples(str(data))
-    gain, _ = ifmeasure.tone(times, values, span[0], span[1], TONE_DBM)
-    return ifmeasure.decibels(gain)
-
-
-def start_transient(session, folder, root, header, netlist, search, first_code, count):
-    """Load a deck for count windows and return the tran command that runs them."""
-    session.load(write_deck(folder, root, header, netlist, search, first_code))
-    session.command("save ifip ifin ifqp ifqn xdut.read")
-    spans = windows(count)
-    return spans, f"tran 2p {spans[-1][1] + 1e-9:.6e} 0 10p"
-
-
-def search(session, folder, root, header, netlist):
+def search(bench):
     """The SAR search in one transient at 27 C and 1.8 V. Returns the code and the gain of every trial."""
-    spans, tran = start_transient(session, folder, root, header, netlist, True, 1 << (BITS - 1), BITS)
-    step = iter(spans)
+    bench.load("search", True, {"code": CODES // 2, "tone_dbm": TONE_DBM}, "tone.inc")
+    spans = iter(windows(BITS))
+    bench.start(windows(BITS)[-1][1] + 1e-9)
     gains = {}
 
     def above(code):
-        set_code(session, code, SEARCH_VDD)
-        gains[code] = measure_window(session, folder, next(step), tran)
-        return gains[code] > TARGET_DB - NOMINAL_STEP_DB / 2
+        bench.set_code(code, SEARCH_VDD)
+        gains[code] = bench.gain_db(next(spans))
+        return gains[code] > threshold_db()
 
     return sar_search(above), gains
 
 
-def hold(session, folder, root, header, netlist, codes, vdd):
+def hold(bench, codes):
     """The listed codes, one window each, in one transient at the corner."""
-    spans, tran = start_transient(session, folder, root, header, netlist, False, codes[0], len(codes))
+    bench.load("held", False, {"code": codes[0], "tone_dbm": TONE_DBM}, "tone.inc")
+    spans = windows(len(codes))
+    bench.start(spans[-1][1] + 1e-9)
     gains = {}
     for code, span in zip(codes, spans):
-        set_code(session, code, vdd)
-        gains[code] = measure_window(session, folder, span, tran)
+        bench.set_code(code, bench.vdd)
+        gains[code] = bench.gain_db(span)
     return gains
+
+
+FAILURES = (KeyError, ValueError, OSError, TrimError, ngshared.SimulationError, ifmeasure.MeasureError)
+
+
+def print_search(searched):
+    for trial, gain in searched.items():
+        print(f"search code {trial}: {gain:.3f} dB")
 
 
 def main():
     try:
-        root = Path.cwd()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        session = ngshared.Session()
-        session.start_up(os.environ["SPICE_USERINIT_DIR"])
-        session.command("set num_threads=1")
-        code, searched = search(session, folder, root, header, netlist)
-        gains = hold(session, folder, root, header, netlist, held_codes(code), vdd)
+        bench = Bench()
+        code, searched = search(bench)
+        gains = hold(bench, held_codes(code))
         figures = {"trim_code": code, "gain_db": gains[code], "step_db": largest_step(gains),
-                   "range_up_db": gains[0] - gains[32], "range_down_db": gains[CODES - 1] - gains[32]}
-    except (KeyError, ValueError, OSError, TrimError, ngshared.SimulationError, ifmeasure.MeasureError) as error:
+                   "range_up_db": gains[0] - gains[32], "range_down_db": gains[32] - gains[CODES - 1]}
+    except FAILURES as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
-    for trial, gain in searched.items():
-        print(f"search code {trial}: {gain:.3f} dB")
+    print_search(searched)
     for held, gain in gains.items():
         print(f"held code {held}: {gain:.3f} dB")
     for name, value in figures.items():
