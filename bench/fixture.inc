@@ -1,9 +1,8 @@
-* shared bench around the macro: supply, reference, clocks, code, adc load
-* a deck sets .param code, drives sp and sn (source emf of each side) and starts the phase generator
+* shared bench around the macro: reference, source, clocks, code, adc load
+* a deck adds the supply, sets .param code, drives sp and sn (source emf of each side) and starts the phase generator
 
 .include spice/charge_sampler.spice
 
-vdd vdd 0 {vdd}
 
 * reference current with its source impedance
 ibias 0 iref dc 50u

@@ -3,6 +3,7 @@ charge sampler main function: 1.010 ghz tone at -30 dbm, code 32
 .param tone_dbm=-30
 
 .include fixture.inc
+.include supply.inc
 .include phase_start.inc
 .include tone.inc
 

@@ -233,6 +233,42 @@ class DesenseTest(RecordTest):
         self.assertAlmostEqual(figures["desense_db"], -0.8, delta=0.05)
 
 
+class StartupTest(RecordTest):
+    dbm = -30.0
+
+    def measure(self, value, **options):
+        write_record(self.path, value, stop=400e-9, **options)
+        return run("startup", self.path, "--dbm", self.dbm)
+
+    def switched_on(self, at, gain_db=22.0, before_db=-20.0):
+        on, off = tone(gain_db, self.dbm, IF, 0.4), tone(before_db, self.dbm, IF, 0.4)
+        return lambda t: on(t) if t >= at else off(t)
+
+    def test_gain_switched_on(self):
+        # frame starts late as well, so the first windows have no samples at all
+        late_frame = lambda t: frame_pulse(t) if t > 20e-9 else 0.0
+        code, figures, _ = self.measure(self.switched_on(150e-9), frame=late_frame)
+        self.assertEqual(code, 0)
+        # the pins show a frame's read one frame after it is integrated
+        self.assertLessEqual(abs(figures["startup_ns"] - 150.0), 2 * FRAME * 1e9)
+        self.assertAlmostEqual(figures["gain_db"], 22.0, delta=0.05)
+
+    def test_earlier_start_reads_earlier(self):
+        _, early, _ = self.measure(self.switched_on(100e-9))
+        _, late, _ = self.measure(self.switched_on(200e-9))
+        self.assertAlmostEqual(late["startup_ns"] - early["startup_ns"], 100.0, delta=FRAME * 1e9)
+
+    def test_small_step_inside_tolerance_counts_as_settled(self):
+        code, figures, _ = self.measure(self.switched_on(150e-9, gain_db=22.0, before_db=21.9))
+        self.assertEqual(code, 0)
+        self.assertLess(figures["startup_ns"], 10.0)
+
+    def test_record_too_short_fails(self):
+        code, figures, _ = self.measure(self.switched_on(350e-9))
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+
 class FailureTest(RecordTest):
     def setUp(self):
         super().setUp()

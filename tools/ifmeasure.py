@@ -258,6 +258,35 @@ def intermodulation(times, values, start, stop, dbm, f1, f2, gain):
     return finite("im3_dbc", im3_dbc), finite("iip3_dbm", dbm - im3_dbc / 2.0)
 
 
+def settling(times, values, dbm, span, tolerance_db, settled_windows):
+    """Start of the first sliding window from which every later window's gain lies within tolerance of the last.
+
+    Windows of length span start on each sample in turn. One that cannot be measured (a sample
+    missing or off the grid while frame starts up) counts as unsettled. Returns the start time,
+    and the gain (linear) and image rejection of the last window.
+    """
+    gains, starts = [], []
+    for start in times:
+        if start + span > times[-1] + FRAME_S / 2:
+            break
+        try:
+            gain, rejection = tone(times, values, start - FRAME_S / 2, start - FRAME_S / 2 + span, dbm)
+            gains.append(decibels(gain))
+        except MeasureError:
+            gains.append(None)
+        starts.append(start)
+    if not gains or gains[-1] is None:
+        raise MeasureError("the last window of the record cannot be measured")
+    final = gains[-1]
+    first = len(gains)
+    while first > 0 and gains[first - 1] is not None and abs(gains[first - 1] - final) <= tolerance_db:
+        first -= 1
+    if len(gains) - first < settled_windows:
+        raise MeasureError(f"only the last {len(gains) - first} windows agree within {tolerance_db} dB, "
+                           f"fewer than {settled_windows}: the record ends before the macro settles")
+    return starts[first], 10.0 ** (final / 20.0), rejection
+
+
 # command line
 
 def print_figures(figures):
@@ -289,6 +318,13 @@ def run_desense(arguments):
     print_figures([("gain_db", gain_db), ("blocked_gain_db", blocked_db), ("desense_db", gain_db - blocked_db)])
 
 
+def run_startup(arguments):
+    times, values = samples(arguments.file)
+    start, gain, rejection = settling(times, values, arguments.dbm, arguments.span, arguments.tolerance,
+                                      arguments.settled_windows)
+    print_figures([("startup_ns", start * 1e9), ("gain_db", decibels(gain)), ("image_rejection_db", rejection)])
+
+
 def parser():
     top = argparse.ArgumentParser(description="IF gain, image rejection, IIP3 and desense from a wrdata file")
     commands = top.add_subparsers(dest="command", required=True)
@@ -315,6 +351,14 @@ def parser():
     blocker.add_argument("--dbm", type=float, required=True)
     blocker.add_argument("--blocker-freq", type=float, required=True)
     blocker.set_defaults(run=run_desense)
+
+    startup = commands.add_parser("startup", help="time until the gain of the 1.010 GHz tone has settled")
+    startup.add_argument("file")
+    startup.add_argument("--dbm", type=float, required=True)
+    startup.add_argument("--span", type=float, default=12 * FRAME_S, help="window length (s)")
+    startup.add_argument("--tolerance", type=float, default=0.2, help="dB about the last window")
+    startup.add_argument("--settled-windows", type=int, default=25, help="windows that must agree at the end")
+    startup.set_defaults(run=run_startup)
     return top
 
 

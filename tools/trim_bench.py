@@ -123,6 +123,7 @@ class Bench:
             Path(self.netlist).read_text(),
             *(f".param {key}={value:.6g}" for key, value in parameters.items()),
             inline_includes(self.root / "bench" / "fixture.inc", self.root),
+            inline_includes(self.root / "bench" / "supply.inc", self.root),
             inline_includes(self.root / "bench" / "phase_start.inc", self.root),
             inline_includes(self.root / "bench" / source, self.root),
             ".end",
