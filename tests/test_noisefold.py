@@ -42,8 +42,13 @@ def direct_fold(density, center=WANTED, reach=400):
                for n in range(-reach, reach + 1))
 
 
+def sampler_gain(gm):
+    """Conversion gain of the plan's budget: the ideal FIR gain of gm on a 1.8 pF leg less 2.1 dB."""
+    return LOSS * (gm / 2) * abs(response(WANTED, 50)) / LEG
+
+
 def write_run(folder, source_gain, termination, transconductor, gm=0.03, celsius=16.85,
-              frequencies=GRID, drop=None, garble=None):
+              frequencies=GRID, drop=None, garble=None, gain_scale=1.0):
     folder = Path(folder)
     names = ["frequency", "frequency", "inoise_spectrum",
              "onoise_r.xterm.xrp1.rbody", "onoise_r.xterm.xrp1.rbody_thermal",
@@ -58,6 +63,7 @@ def write_run(folder, source_gain, termination, transconductor, gm=0.03, celsius
         "noise_spectra.txt": (names, rows),
         "noise_gain.txt": (["frequency", "source_gain"], [[f, source_gain(f)] for f in frequencies]),
         "noise_gm.txt": (["frequency", "gm", "temperature_c"], [[1.01e9, gm, celsius]]),
+        "noise_sampler.txt": (["gain", "cs"], [[sampler_gain(gm) * gain_scale, LEG]]),
     }
     for file, (header, table) in tables.items():
         if drop and drop[0] == file:
@@ -136,6 +142,18 @@ class FoldTest(unittest.TestCase):
             shares.append(figures["f_ktc"])
         self.assertAlmostEqual(shares[1] / shares[0], (85 + 273.15) / (-40 + 273.15), delta=1e-3)
 
+    def test_ktc_follows_measured_gain(self):
+        gain = 0.02
+        white = source_density(gain)
+        shares = []
+        for scale in (1.0, 2.0, 0.5):
+            write_run(self.path, lambda f: gain, lambda f: white, lambda f: white, gain_scale=scale)
+            code, figures, _ = run(self.path)
+            self.assertEqual(code, 0)
+            shares.append(figures["f_ktc"])
+        self.assertAlmostEqual(shares[0] / shares[1], 4.0, delta=1e-3)
+        self.assertAlmostEqual(shares[2] / shares[0], 4.0, delta=1e-3)
+
     def test_shaped_spectrum(self):
         gain = 0.02
         level = source_density(gain)
@@ -182,7 +200,7 @@ class FailureTest(unittest.TestCase):
         self.assertFails(self.path / "absent")
 
     def test_missing_files(self):
-        for file in ["noise_spectra.txt", "noise_gain.txt", "noise_gm.txt"]:
+        for file in ["noise_spectra.txt", "noise_gain.txt", "noise_gm.txt", "noise_sampler.txt"]:
             self.write()
             (self.path / file).unlink()
             self.assertFails()
@@ -219,6 +237,10 @@ class FailureTest(unittest.TestCase):
 
     def test_zero_gm(self):
         self.write(gm=0.0)
+        self.assertFails()
+
+    def test_zero_conversion_gain(self):
+        self.write(gain_scale=0.0)
         self.assertFails()
 
     def test_no_argument(self):

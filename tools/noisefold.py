@@ -15,11 +15,7 @@ FRAME_S = 1.0 / RATE_HZ
 WINDOW_S = 250.0e-12
 WEIGHTS = [1, -1j, -1, 1j, 1, -1j, -1, 1j]
 
-LEG_FARADS = 1.8e-12
 ADC_FARADS = 1.0e-12
-# charge sharing on the transconductor output and the CMFB sense resistors cost signal
-# but not kT/C, and the .noise deck has neither, so the referral takes them from the budget
-UNMODELLED_LOSS_DB = 2.1
 
 LOWEST_ALIAS_HZ = 10.0e6
 HIGHEST_SWEEP_HZ = 20.0e9
@@ -28,6 +24,7 @@ GROUPS = {"xterm": "termination", "xgm": "transconductor"}
 SPECTRA_FILE = "noise_spectra.txt"
 GAIN_FILE = "noise_gain.txt"
 GM_FILE = "noise_gm.txt"
+SAMPLER_FILE = "noise_sampler.txt"
 
 NOTE = "note: estimate from .noise plus alias folding and kT/C, not a periodic noise analysis"
 
@@ -201,24 +198,30 @@ def load(folder):
     if celsius <= -273.15:
         raise FoldError(f"{gm_path}: temperature below absolute zero")
 
+    sampler_path = folder / SAMPLER_FILE
+    sampler_table = read_table(sampler_path)
+    sampler = {name: column(sampler_table, name, sampler_path)[0] for name in ("gain", "cs")}
+    if sampler["gain"] <= 0.0 or sampler["cs"] <= 0.0:
+        raise FoldError(f"{sampler_path}: gain and cs must be positive")
+
     spectra = {name: Spectrum(frequencies, densities) for name, densities in groups.items()}
     spectra["source"] = Spectrum(gain_frequencies, source)
     spectra["circuit"] = Spectrum(frequencies, total)
-    return spectra, gm, celsius + 273.15
+    return spectra, gm, celsius + 273.15, sampler
 
 
 # noise factor
 
-def ktc_variance(kelvin):
+def ktc_variance(kelvin, leg_farads):
     """E|z|^2 of reset and read kT/C, referred to the legs (V^2 per output sample)."""
-    reset = kelvin * BOLTZMANN / LEG_FARADS
+    reset = kelvin * BOLTZMANN / leg_farads
     # the read leaves kT Cs / (Cadc (Cs + Cadc)) on a pin and the pin recursion lifts it by
     # (Cs + Cadc) / Cs against the signal, which refers kT / Cadc + kT / Cs to the leg
-    read = kelvin * BOLTZMANN * (1.0 / ADC_FARADS + 1.0 / LEG_FARADS)
+    read = kelvin * BOLTZMANN * (1.0 / ADC_FARADS + 1.0 / leg_farads)
     return 4.0 * (reset + read)
 
 
-def shares(spectra, gm, kelvin):
+def shares(spectra, gm, kelvin, sampler):
     """Noise factor shares, each relative to the source noise in the 1.010 GHz band."""
     wanted = abs(response(WANTED_HZ)) ** 2
     source_band = wanted * spectra["source"](WANTED_HZ)
@@ -230,9 +233,9 @@ def shares(spectra, gm, kelvin):
         folded[name], beyond[name] = fold(spectra[name])
     other = folded["circuit"] - folded["termination"] - folded["transconductor"]
 
-    gain = 10.0 ** (-UNMODELLED_LOSS_DB / 20.0) * (gm / 2.0) * math.sqrt(wanted) / LEG_FARADS
+    gain = sampler["gain"]
     source_input = spectra["source"](WANTED_HZ) / gm ** 2
-    ktc_input = ktc_variance(kelvin) * FRAME_S / gain ** 2
+    ktc_input = ktc_variance(kelvin, sampler["cs"]) * FRAME_S / gain ** 2
 
     result = {
         "f_source_band": 1.0,
@@ -245,6 +248,8 @@ def shares(spectra, gm, kelvin):
     details = {
         "beyond_sweep": (beyond["source"] + beyond["circuit"]) / source_band,
         "gain_db": 20.0 * math.log10(gain),
+        "ideal_gain_db": 20.0 * math.log10((gm / 2.0) * math.sqrt(wanted) / sampler["cs"]),
+        "cs": sampler["cs"],
         "source_input": source_input,
         "termination_ratio": spectra["termination"](WANTED_HZ) / spectra["source"](WANTED_HZ),
     }
@@ -256,8 +261,8 @@ def main(argv):
         print("usage: noisefold.py RUN_FOLDER", file=sys.stderr)
         return 2
     try:
-        spectra, gm, kelvin = load(argv[1])
-        result, details = shares(spectra, gm, kelvin)
+        spectra, gm, kelvin, sampler = load(argv[1])
+        result, details = shares(spectra, gm, kelvin, sampler)
         factor = sum(result.values())
         if details["termination_ratio"] < 0.5 * kelvin / SOURCE_KELVIN:
             raise FoldError(f"the termination makes {details['termination_ratio']:.3f} of the source noise "
@@ -272,8 +277,9 @@ def main(argv):
         return 1
 
     print(NOTE)
-    print(f"note: kT/C referred through {details['gain_db']:.2f} dB, the ideal FIR gain of gm "
-          f"{gm * 1e3:.2f} mS less {UNMODELLED_LOSS_DB} dB of unmodelled charge sharing")
+    print(f"note: kT/C of a {details['cs'] * 1e12:.3f} pF leg referred through the conversion gain of "
+          f"{details['gain_db']:.2f} dB from the same run, against {details['ideal_gain_db']:.2f} dB "
+          f"for the ideal FIR gain of gm {gm * 1e3:.2f} mS")
     print(f"note: source noise at the terminated input is {details['source_input'] / (BOLTZMANN * SOURCE_KELVIN * SOURCE_OHMS):.3f} "
           "of kT0 times 100 ohm")
     print(f"note: {details['beyond_sweep'] / factor * 100:.2f} percent of F is taken beyond the sweep")
