@@ -6,7 +6,7 @@ The macro delivers one complex sample z = I + jQ per 4 ns frame, where I = v(ifi
 Sampling the IF
 ---------------
 
-A testbench writes one text file from its control section with ``set wr_singlescale``, ``set wr_vecnames`` and ``wrdata FILE ifi ifq rd``. The first line names the columns. Time steps are the simulator's own and need not be uniform.
+A testbench writes one text file from its control section with ``set wr_singlescale``, ``set wr_vecnames`` and ``wrdata FILE ifi ifq frame``. The first line names the columns. Time steps are the simulator's own and need not be uniform.
 
 .. list-table::
    :header-rows: 1
@@ -20,12 +20,12 @@ A testbench writes one text file from its control section with ``set wr_singlesc
      - v(ifip) - v(ifin), the differential I output (V)
    * - ifq
      - v(ifqp) - v(ifqn), the differential Q output (V)
-   * - rd
-     - Internal read pulse, 0 to vdd, asserted in slots 10 and 11 of each frame
+   * - frame
+     - The macro's frame port, 0 to vdd, high in slots 0 to 7 of each frame and rising at the end of slot 15
 
-The IF pins hold the value read until the next read, and the ADC samples them at the end of slot 15. An edge of rd is a fall through half of its swing (the midpoint of its minimum and maximum), found by linear interpolation between time points. Ringing near the threshold is ignored, because an edge counts only after rd has been above three quarters of its swing. Each sample is taken 1.0 ns after a falling edge, which is the end of slot 15, by linear interpolation of ifi and ifq. A sample that would fall beyond the last time point is dropped.
+The IF pins hold the value read until the next read, and the ADC samples them on the rising edge of frame, at the end of slot 15. The measurement samples in the same way and never uses a net inside the macro, so it follows whichever frame the dividers start in. An edge of frame is a rise through half of its swing (the midpoint of its minimum and maximum), found by linear interpolation between time points. Ringing near the threshold is ignored, because an edge counts only after frame has been below a quarter of its swing. Each sample is ifi and ifq at the edge, by linear interpolation.
 
-The sample instants are then placed on a 4 ns grid. The grid phase is the median phase of all instants, refined by the mean error of those within 250 ps of it, and every such instant takes its grid time as its nominal time. An instant further from the grid, for example after a glitch of rd during start-up, keeps its own time. Any window that holds it then fails, while windows elsewhere in the record can still be measured.
+The sample instants are then placed on a 4 ns grid. The grid phase is the median phase of all instants, refined by the mean error of those within 250 ps of it, and every such instant takes its grid time as its nominal time. An instant further from the grid, for example after a glitch of frame during start-up, keeps its own time. Any window that holds it then fails, while windows elsewhere in the record can still be measured.
 
 Frequencies and fit
 -------------------
@@ -95,7 +95,17 @@ Each command prints its figures as lines ``name = number`` and nothing else of t
    * - ``ifmeasure.py desense FILE --clean-window T0 T1 --blocked-window T2 T3 --dbm P --blocker-freq FB``
      - gain_db, blocked_gain_db, desense_db
 
-The command exits non-zero and prints no figure when the file is missing or lacks a column, when a line is not numeric or has the wrong number of fields, when rd has no falling edge, when a window breaks one of the rules above, or when a result is not finite. A trim testbench can import ``samples(file)``, which returns the nominal times and the complex samples, and ``window``, ``fit(times, samples, if_freqs)`` and ``tone`` from the same file.
+The command exits non-zero and prints no figure when the file is missing or lacks a column, when a line is not numeric or has the wrong number of fields, when frame has no rising edge, when a window breaks one of the rules above, or when a result is not finite. A trim testbench can import ``samples(file)``, which returns the nominal times and the complex samples, and ``window``, ``fit(times, samples, if_freqs)`` and ``tone`` from the same file.
+
+Power-up settling
+-----------------
+
+``ifmeasure.py startup FILE --dbm P`` measures how long the macro takes to settle after its supply comes up. Windows of 12 samples (48 ns) start on every sample in turn, and each gives the gain of the 1.010 GHz tone with DC and both sidebands fitted together. A window that cannot be measured, because frame has not started or toggles off its grid, counts as unsettled. The start-up time is the start of the first window from which every later window lies within 0.2 dB of the last one, and it is printed as startup_ns with gain_db and image_rejection_db of the last window. The command fails when fewer than 25 windows at the end of the record agree, since the record then ends before the macro has settled.
+
+Trim windows
+------------
+
+The trim bench and the two linearity benches change the code while a transient runs. Each decision of the search and each held code is read from a window of 12 samples that starts 7 frames after the code changes. The IF pins settle through the read charge sharing with a pole of Cadc / (Cadc + Cs) per frame, 0.45 at code 0, so 7 frames leave less than 0.03 dB of the step in the window. A 12-sample window holds less than half an IF period, so the fit of DC, +10 MHz and -10 MHz is less well conditioned than a DFT over 100 ns (the error on the wanted bin is 0.55 of the sample error, against 0.29 for 12 orthogonal samples), which the noiseless transient tolerates. The unit tests hold the windows to a record whose gain steps at each code change behind that pole, with a -28 dBc image, and read each gain within 0.03 dB.
 
 Noise figure estimate
 ---------------------
@@ -158,17 +168,17 @@ Device contributions are grouped by instance path. A device under ``xterm`` belo
 kT/C terms
 ~~~~~~~~~~
 
-Each leg is reset to vcmo before integration and keeps kT/Cs, with Cs = 1.8 pF at code 32. The read shares a leg with the 1 pF ADC capacitance of its pin and leaves kT Cs / (Cadc (Cs + Cadc)) on the pin when it opens. The pin then enters the next read with the weight Cadc / (Cs + Cadc), which lifts this noise by (Cs + Cadc) / Cs against the signal, so the read is worth kT/Cadc + kT/Cs at the leg. Over the four legs and pins the complex output variance per sample is
+Each leg is reset to vcmo before integration and keeps kT/Cs. The read shares a leg with the 1 pF ADC capacitance of its pin and leaves kT Cs / (Cadc (Cs + Cadc)) on the pin when it opens. The pin then enters the next read with the weight Cadc / (Cs + Cadc), which lifts this noise by (Cs + Cadc) / Cs against the signal, so the read is worth kT/Cadc + kT/Cs at the leg. Over the four legs and pins the complex output variance per sample is
 
    E\|z\|^2 = 4 kT (2 / Cs + 1 / Cadc),
 
-with T the temperature of the run. It is white over fs, so its density is E\|z\|^2 / fs. It is referred to the input through G = L Gm \|H(f0)\| / Cs, where Gm is half of gm from noise_gm.txt and L is 2.1 dB. L covers the charge sharing on the transconductor output capacitance (2.0 dB) and the CMFB sense resistors (0.1 dB) of the plan's gain budget, which cost signal but not kT/C and are absent from this testbench. The share is
+with T the temperature of the run. It is white over fs, so its density is E\|z\|^2 / fs. It is referred to the input through G, the conversion gain from the terminated input to \|z\|. The share is
 
    f_ktc = (E\|z\|^2 / (fs G^2)) / (2 S_source(f0) / gm^2),
 
 since a tone of terminated amplitude A gives \|z\| = G A and the source's one-sided density S at the terminated input gives 2 G^2 S at the +10 MHz bin.
 
-The plan's budget gives this term a share of 0.4. With the plan's own figures (Gm 22 mS, matched source, 27 C) the expression above gives 0.59, because the read is referred to the leg with its kT/Cs and the referral gain carries the 2.1 dB of charge-sharing loss. The estimate keeps 0.59 rather than the plan's 0.4.
+Both Cs and G come from the same corner as the rest of the estimate. The noise bench (``tools/noise_bench.py``) runs ``bench/noise_leg.sp``, which reads Cs of one leg at code 32 from an AC current at 100 MHz, and a 130 ns transient of the whole macro at code 32 with a -30 dBm tone, whose gain over 30 to 130 ns is G. G therefore carries every loss of the sampler that costs signal but not kT/C (charge sharing on the output node, the sense resistors, the output conductance), and the output notes G against the ideal FIR gain Gm \|H(f0)\| / Cs. Both go to the post script in ``noise_sampler.txt`` (columns gain and cs).
 
 Output
 ~~~~~~
@@ -198,7 +208,7 @@ Output
    * - fold_white
      - Folding factor of white noise at 1.010 GHz (2.481), for reference
 
-The script exits non-zero and prints nothing on standard output when a file or column is missing, a line is garbled or not finite, the sweep does not reach from 10 MHz or lower to 20 GHz or higher, gm is not positive, the termination is silent, or the device contributions exceed the total.
+The script exits non-zero and prints nothing on standard output when a file or column is missing, a line is garbled or not finite, the sweep does not reach from 10 MHz or lower to 20 GHz or higher, gm, the conversion gain or the leg capacitance is not positive, the termination is silent, or the device contributions exceed the total.
 
 The estimate leaves out the charge partition of the integration and dump switches on the output capacitance, the noise of the bias block (the testbench feeds ign from an ideal source), clock jitter and the ADC.
 
