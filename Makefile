@@ -31,3 +31,13 @@ test: generated unit
 
 clean:
 	rm -rf build
+
+# drawn switch bank, from the kit's device generators
+.PHONY: layout-switch_bank
+layout-switch_bank: build/layout/switch_bank.gds
+
+build/layout/switch_bank.gds: layout/switch_bank.tcl
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_bank.tcl < /dev/null > build/layout/switch_bank.log 2>&1
+	test -s $@

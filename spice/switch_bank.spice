@@ -15,12 +15,16 @@ xqn_p outp phi_qn csqn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 
 xqn_n outn phi_qn csqp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * dump switch, carries the full differential current for 2 ns of each frame
-xdump outp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* four single fingers on the axis of the layout, so that outp and outn see the same junctions
+xdump_a outp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdump_b outp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdump_c outp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdump_d outp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * local complements for the transmission gates
 xrdn readb read vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ drives four 32 um pmos gates
 xrdp readb read vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrsn resetb reset vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives four 64 um pmos gates
+xrsn resetb reset vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives eight 32 um pmos gates
 xrsp resetb reset vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * read gates, leg to if pin; 50 ohm at 0.6 v and 110 ohm at 0.8 v settle the 0.65 pf of leg and pin
@@ -35,24 +39,19 @@ xrd_qn_n csqn read ifqn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=
 xrd_qn_p csqn readb ifqn vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * reset gates, leg to vcmo; 50 ohm near vcmo clears a 2 pf leg to 1% in the two slots,
-* because a residue would add an iir term that lifts the gain of the large codes
+* because a residue would add an iir term that lifts the gain of the large codes;
+* each pmos is drawn as two devices of eight fingers
 xrs_ip_n csip reset vcmo vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_ip_p csip resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xrs_ip_pa csip resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_ip_pb csip resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrs_in_n csin reset vcmo vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_in_p csin resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xrs_in_pa csin resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_in_pb csin resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrs_qp_n csqp reset vcmo vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_qp_p csqp resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xrs_qp_pa csqp resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_qp_pb csqp resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrs_qn_n csqn reset vcmo vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_qn_p csqn resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-
-* estimated wiring, the eight integration switches in one row
-cwop outp vss 12f
-cwon outn vss 12f
-cwip csip vss 8f
-cwin csin vss 8f
-cwqp csqp vss 8f
-cwqn csqn vss 8f
-cwrb readb vss 4f
-cwsb resetb vss 4f
+xrs_qn_pa csqn resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_qn_pb csqn resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 .ends switch_bank
