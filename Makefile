@@ -1,8 +1,9 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/charge_sampler.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all main corners unit generated test clean
+.PHONY: all main corners unit generated layouts test clean
 
 all: generated
 
@@ -24,10 +25,12 @@ corners: generated
 unit:
 	$(PYTHON) tools/run_unit_tests.py
 
-test: generated unit
-	$(SIGNOFF) run $(CONFIG)
-	@echo "open items (signoff/pending):"
-	@grep -vE '^\s*(#|$$)' signoff/pending
+layouts: layout-switch_bank
+
+# every configuration in signoff/, one after another, each with every core
+test: generated layouts unit
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; exit $$status
 
 clean:
 	rm -rf build
