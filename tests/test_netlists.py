@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["termination", "transconductor", "switch_bank", "cap_array", "phase_generator", "bias"]
-KIT = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|res_high_po|cap_mim_m3_1)$")
+KIT = re.compile(r"sky130_fd_pr__(nfet_01v8|nfet_01v8_lvt|pfet_01v8|pfet_01v8_lvt|res_high_po|cap_mim_m3_1)$")
 
 
 def cards(path):
