@@ -65,7 +65,7 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Trim bench over the per-run time limit
      - Nine gain points of 250 ns each take 45 minutes a corner against 30 minutes a run.
      - Breaks the trim rows through the time-out
-     - The search runs in one transient and the held-code checks in another, with 60 ns windows and a 40-minute allowance. Faults are aimed at short benches.
+     - The search runs in one transient and the held-code checks in another, with short windows and a 40-minute allowance. Faults are aimed at short benches.
      - Bench ``trim`` (two transients, ``minutes = 40``). The CPU time of one main transient and the wall time of CI are recorded in the README.
    * - 10
      - Out-of-band IIP3 pilot collides and droops
@@ -73,3 +73,57 @@ The plan was reviewed before any circuit work by reviewers who had only the spec
      - Erodes the accuracy of the out-of-band IIP3
      - No pilot. The gain is measured with the 1.010 GHz tone alone in the first part of the same transient.
      - Bench ``oob_iip3`` and the iip3 known-answer test in ``tests/test_ifmeasure.py``.
+
+Second round
+------------
+
+The first cut at transistor level lost its output common mode at ss_cold and ff_hot, read and reset ran late at ss_cold, and its trim bench took 34 minutes a corner. The plan was changed in five places (the frame output port, the authority of the common-mode feedback, the trimmed code in the linearity benches with the wanted tone kept on in the blocker bench, shorter search windows, and top-plate gates in the capacitor array) and read again by one reviewer who had only the specification and the changed plan. Three cases from a separate reading of the plan, filed at the same time, turned out to be findings 11, 12 and 13, and each held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 10 20 18
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - No frame reference for the ADC
+     - The frame dividers have no reset and no port carries the frame phase. After a power-up the ADC's 250 MHz edge can fall at the end of slot 9 or 11, where read moves the IF pins, while every testbench passes because the simulator starts the dividers in one state.
+     - Corrupts every sample of the product
+     - Output port frame, rising at the end of slot 15. Every testbench samples the IF by it, and main runs from other divider start states.
+     - ``tools/ifmeasure.py`` samples only on frame (tests of an inverted frame, a frame in the reset slots and frame glitches in ``tests/test_ifmeasure.py``). Bench ``phase_timing`` times the frame edge. Bench ``startup`` starts from a supply ramp with no initial conditions, and benches ``main_b`` and ``main_c`` start the dividers in other states.
+   * - 12
+     - Linearity measured at code 32, not at the code that ships
+     - A slow die at 21 dB untrimmed is trimmed to 24 dB by lowering Cs. Two -30 dBm tones then swing each leg 0.19 V instead of 0.135 V, and an IIP3 of -10 dBm at code 32 becomes about -13 dBm at the shipped code.
+     - The row passes while the part misses -12 dBm
+     - The out-of-band IIP3 and blocker benches run the trim search at 27 C and 1.8 V of their process and measure at the corner with that code held.
+     - Benches ``oob_iip3`` and ``blocker`` (``tools/linearity_bench.py``, which calls the search of ``tools/trim_bench.py``) at every corner. Each prints the code it measured at.
+   * - 13
+     - Blocker bench stopped the wanted tone
+     - With the 1.010 GHz tone off in the second record, the gain there is one residue over another and can read above the first, so a receiver that loses 3 dB can pass with a negative desense.
+     - Breaks the blocker row
+     - The tone stays on at the same level in both records and the blocker is added in the second.
+     - ``bench/blocker_tone.inc`` and the desense known-answer tests, in both orders of gain, in ``tests/test_ifmeasure.py``.
+   * - 14
+     - Search decisions and held-code windows too short
+     - 60 ns windows start 20 ns after a code change. The IF pins settle with a pole of 0.45 per frame at code 0, so the step from code 0 to 1 reads about 0.16 dB low, where a decision at a 0.15 dB step needs better than 0.075 dB.
+     - Erodes the trim step and the trim residue
+     - Every decision and held code is read from 12 samples after 7 frames of settling, with DC and both sidebands fitted together. The residue is booked as half the largest step plus 0.03 dB.
+     - ``tools/trim_bench.py`` (its window constants), and the test in ``tests/test_trim_bench.py`` that reads each gain of a record with a gain step behind that pole and a -28 dBc image within 0.03 dB.
+   * - 15
+     - CPU budget of CI underestimated
+     - At 1.5 s of CPU per simulated ns the benches need about 296 CPU minutes, at least 37 minutes on 8 cores with perfect packing.
+     - Breaks the 30-minute aim
+     - Every corner and sample is a job of its own, the windows are shorter, and CI is held to 45 minutes and measured at each landing.
+     - The CI wall time and the CPU time of one main transient in the README.
+   * - 16
+     - Leg range sized for 24 dB, not for the highest held gain
+     - At 25.5 dB, which the held-code budget allows at ss_cold where cold raises Gm, a -27 dBm blocker gives 0.18 V per side, and the wanted tone, now kept on, takes the leg past 0.2 V.
+     - Erodes desense and out-of-band IIP3 at ss_cold
+     - Legs linear over vcmo +/-0.25 V at ss_cold and 1.7 V.
+     - Benches ``blocker`` and ``oob_iip3`` at ss_cold at the held code, and the crossings (``make crossings``).
+
+The reviewer also checked, and found no failing case in, the frame port against read and reset (the IF pins hold from the end of slot 11 to slot 10 of the next frame, which leaves 1.0 ns of early and 2.5 ns of late margin), the eight divider start states, the settling of the AC coupling and the range of the transmission gates.
