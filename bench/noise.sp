@@ -1,9 +1,11 @@
 noise estimate: .noise spectra of termination and transconductor, source transfer and gm at 1.010 ghz
 
 vdd vdd 0 {vdd}
-vcmi vcmi 0 {2*vdd/3}
 vcmo vcmo 0 {vdd/3}
-iign vdd ign 100u
+ibias 0 iref dc 50u
+rbias iref 0 1meg
+cbias iref 0 1p
+xbias vdd 0 iref ign vcmi vcmo_bias bias
 
 * 100 ohm differential source, balanced about ground, ac-coupled
 * the source resistors are silent here because this ngspice reads an instance temp as

@@ -2,92 +2,141 @@
 
 .subckt transconductor vdd vss inp inn outp outn vcmo ign
 
-* bias reference, ign lands on a diode
-xnref ign ign vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 100 uA unit, l=0.5 for mirror accuracy
+* reference diode, 100 uA
+xnref ign ign vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* pmos reference, degenerated and cascoded like the folding sources
-xnpb pbias ign vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 1:1, 100 uA
-xppb pbref pbias pref vdd sky130_fd_pr__pfet_01v8 w=8.89 l=0.25 nf=1 ad=2.5781 as=2.5781 pd=18.36 ps=18.36 $ 1/45 of a folding source
-xppr pbias vpc pbref pbref sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/10 of a cascode, same vsd as the folding sources
-xrpb vdd pref vss sky130_fd_pr__res_high_po w=1 l=4.98 $ 2 kohm, 0.2 V like the folding sources
+* pmos reference, 100 uA
+xnpr pref ign vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xppr pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ wide for headroom at ss_cold
 
 * input pair, inp pulls on the outn side
-xinp dinp inp tail vss sky130_fd_pr__nfet_01v8 w=340 l=0.18 nf=40 ad=49.3 as=51.765 pd=351.6 ps=369.18 $ gm 48 mS at 3.5 mA, l=0.18 for lower gds
-xinn dinn inn tail vss sky130_fd_pr__nfet_01v8 w=340 l=0.18 nf=40 ad=49.3 as=51.765 pd=351.6 ps=369.18 $ gm 48 mS at 3.5 mA, l=0.18 for lower gds
-xtail tail ign vss vss sky130_fd_pr__nfet_01v8 w=1050 l=0.5 nf=70 ad=152.25 as=156.6 pd=1070.3 ps=1100.88 $ 7 mA, 70 units
+xinp dinp inp sinp vss sky130_fd_pr__nfet_01v8_lvt w=250 l=0.15 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
+xinn dinn inn sinn vss sky130_fd_pr__nfet_01v8_lvt w=250 l=0.15 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
 
-* input cascodes keep the pair's drain conductance off the folding nodes
-xicp foldn incm dinp vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ vgs 0.85 V at 3.5 mA
-xicn foldp incm dinn vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ vgs 0.85 V at 3.5 mA
+* 45 ohm degeneration per side, three 135 ohm units
+xrdp1 sinp tail vss sky130_fd_pr__res_high_po w=5.73 l=1.10
+xrdp2 sinp tail vss sky130_fd_pr__res_high_po w=5.73 l=1.10
+xrdp3 sinp tail vss sky130_fd_pr__res_high_po w=5.73 l=1.10
+xrdn1 sinn tail vss sky130_fd_pr__res_high_po w=5.73 l=1.10
+xrdn2 sinn tail vss sky130_fd_pr__res_high_po w=5.73 l=1.10
+xrdn3 sinn tail vss sky130_fd_pr__res_high_po w=5.73 l=1.10
 
-* cascode gate 0.4 V above the input common mode
+* tail, fixed part and common-mode control
+xtail tail ign vss vss sky130_fd_pr__nfet_01v8 w=765 l=0.5 nf=153 ad=111.6 as=111.6 pd=814.7 ps=814.7 $ 51 units, 4.6 mA
+xtailc tail ctl vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 1.5 mA at tt, short for a small gate on ctl
+
+* input cascodes, gate 0.3 V above the input common mode
+xicp foldn incm dinp vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+xicn foldp incm dinn vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
 xrip inp incm vss sky130_fd_pr__res_high_po w=0.35 l=41.97 $ 40 kohm, light on the input
-xrin inn incm vss sky130_fd_pr__res_high_po w=0.35 l=41.97 $ 40 kohm, light on the input
-xrli vdd lsi vss sky130_fd_pr__res_high_po w=1 l=29.4 $ 10 kohm, fifth of a unit
-xpli incm pbias lsi vdd sky130_fd_pr__pfet_01v8 w=1.78 l=0.25 nf=1 ad=0.5162 as=0.5162 pd=4.14 ps=4.14 $ 20 uA
+xrin inn incm vss sky130_fd_pr__res_high_po w=0.35 l=41.97
+xpic incm pref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 uA
 
-* degenerated folding sources
-xrfp vdd srcp vss sky130_fd_pr__res_high_po w=20 l=1.43 $ 44 ohm, noise below the pair's
-xrfn vdd srcn vss sky130_fd_pr__res_high_po w=20 l=1.43 $ 44 ohm, noise below the pair's
-xpfp foldp pbias srcp vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 4.5 mA, 45 units, l=0.25 for output resistance
-xpfn foldn pbias srcn vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 4.5 mA, 45 units, l=0.25 for output resistance
+* folding sources, also driven by the input through mim
+xpfp foldp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.2 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6 $ 4.7 mA, no degeneration for the lowest noise
+xpfn foldn gpn vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.2 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6
+xcpp1 inn gpp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpp2 inn gpp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpp3 inn gpp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpp4 inn gpp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpp5 inn gpp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpn1 inp gpn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpn2 inp gpn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpn3 inp gpn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpn4 inp gpn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpn5 inp gpn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xrgpp gpp gpb vss sky130_fd_pr__res_high_po w=0.35 l=4.39 $ 5 kohm sets a 50 ns gate settling at power-up
+xrgpn gpn gpb vss sky130_fd_pr__res_high_po w=0.35 l=4.39
 
-* output cascodes and sinks
-xpcp outp vpc foldp foldp sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1 mA, well on source for headroom
-xpcn outn vpc foldn foldn sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1 mA, well on source for headroom
-xncp outp vnc snp vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ small drain on the output
-xncn outn vnc snn vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 $ small drain on the output
-xnsp snp ign vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 $ 1 mA, 10 units
-xnsn snn ign vss vss sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.48 $ 1 mA, 10 units
+* output cascodes
+xpcp outp vpc foldp foldp sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ l=0.2 keeps the folding node near 1.35 V at ss_cold and 1.7 V
+xpcn outn vpc foldn foldn sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+xncp outp vnc snp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.25 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xncn outn vnc snn vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.25 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 
-* pmos cascode gate, 0.65 V below vdd and one cascode vsg
-xrpc vdd vpcr vss sky130_fd_pr__res_high_po w=1 l=38.79 $ 13 kohm at 50 uA
-xppc vpc vpc vpcr vpcr sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/20 of a cascode
-xnpc vpc ign vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 50 uA
+* sinks, also driven by the input through mim
+xnsp snp gsp ssp vss sky130_fd_pr__nfet_01v8 w=110 l=0.25 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127 $ 1.6 mA
+xnsn snn gsn ssn vss sky130_fd_pr__nfet_01v8 w=110 l=0.25 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
+xrsp1 ssp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 30 ohm, five 150 ohm units
+xrsp2 ssp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsp3 ssp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsp4 ssp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsp5 ssp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsn1 ssn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsn2 ssn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsn3 ssn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsn4 ssn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xrsn5 ssn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
+xcsp1 inn gsp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsp2 inn gsp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsp3 inn gsp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsn1 inp gsn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsn2 inp gsn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsn3 inp gsn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xrgsp gsp gsb vss sky130_fd_pr__res_high_po w=0.35 l=4.39
+xrgsn gsn gsb vss sky130_fd_pr__res_high_po w=0.35 l=4.39
 
-* nmos cascode gate, one cascode vgs above 0.25 V
-xrnb vdd vncs vss sky130_fd_pr__res_high_po w=1 l=11.13 $ 4 kohm, half unit
-xpnc vnc pbias vncs vdd sky130_fd_pr__pfet_01v8 w=4.44 l=0.25 nf=1 ad=1.2876 as=1.2876 pd=9.46 ps=9.46 $ 50 uA
-xnnc vnc vnc vncr vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 1/20 of a cascode
-xrnc vncr vss vss sky130_fd_pr__res_high_po w=0.5 l=6.62 $ 5 kohm, sink headroom 0.25 V
+* folding source gate bias, replica cascoded to the folding node
+* the replica carries 200 uA rather than 100 uA so that gpb can pull the ten coupling
+* units down quickly after power-up
+xnpb gpb ign vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xpfr foldr gpb vdd vdd sky130_fd_pr__pfet_01v8 w=21.3 l=0.2 nf=4 ad=3.088 as=4.633 pd=22.46 ps=33.69
+xpcr gpb vpc foldr foldr sky130_fd_pr__pfet_01v8 w=15 l=0.2 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+
+* sink gate bias, replica cascoded to the sink node
+xpsb gsb pref vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=1 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 $ 90 uA
+xncr gsb vnc snr vss sky130_fd_pr__nfet_01v8_lvt w=2.8 l=0.25 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xnsr snr gsb ssr vss sky130_fd_pr__nfet_01v8 w=6.1 l=0.25 nf=1 ad=1.769 as=1.769 pd=12.78 ps=12.78 $ 1/18 of a sink
+xrsr ssr vss vss sky130_fd_pr__res_high_po w=5.73 l=8.24 $ 540 ohm, 18 times the sink degeneration
+
+* nmos cascode gate, sink node 0.3 V
+xpnc vnc pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ 50 uA
+xncd vnc vnc vncr vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.25 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xrnc vncr vss vss sky130_fd_pr__res_high_po w=1 l=17.28 $ 6 kohm
+
+* pmos cascode gate, folding node 0.55 V below vdd
+* at ss_cold and 1.7 V the cascode needs more source-gate voltage than this leaves, so
+* xnpc runs into its triode region, vpc falls to about 0.08 V and the folding node rises
+xrpc vdd vpcr vss sky130_fd_pr__res_high_po w=1 l=32.64 $ 11 kohm at 50 uA
+xpcd vpc vpc vpcr vpcr sky130_fd_pr__pfet_01v8 w=3.3 l=0.2 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18
+xnpc vpc ign vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * common-mode sense, 48 kohm per side
-xrsp outp cmsense vss sky130_fd_pr__res_high_po w=0.35 l=50.56 $ 48 kohm, above 40 kohm at low res
-xrsn outn cmsense vss sky130_fd_pr__res_high_po w=0.35 l=50.56 $ 48 kohm, above 40 kohm at low res
-xcfp outp cmsense sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, cancels the sense pole
-xcfn outn cmsense sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, cancels the sense pole
-
-* reference side, vcmo through the same resistors
-xrrp vcmo cmref vss sky130_fd_pr__res_high_po w=0.35 l=50.56 $ matches the sense pair
-xrrn vcmo cmref vss sky130_fd_pr__res_high_po w=0.35 l=50.56 $ matches the sense pair
-
-* 25 uA into both midpoints lifts them 0.6 V, into the nmos input range
-xrls vdd lss vss sky130_fd_pr__res_high_po w=1 l=23.3 $ 8 kohm, quarter unit
-xpls cmsense pbias lss vdd sky130_fd_pr__pfet_01v8 w=2.22 l=0.25 nf=1 ad=0.6438 as=0.6438 pd=5.02 ps=5.02 $ 25 uA
-xrlr vdd lsr vss sky130_fd_pr__res_high_po w=1 l=23.3 $ 8 kohm, quarter unit
-xplr cmref pbias lsr vdd sky130_fd_pr__pfet_01v8 w=2.22 l=0.25 nf=1 ad=0.6438 as=0.6438 pd=5.02 ps=5.02 $ 25 uA
-xnlr vcmo ign vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.5 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ returns the 25 uA, vcmo pin carries none
+xrsp outp cmsense vss sky130_fd_pr__res_high_po w=0.35 l=50.56 $ above 40 kohm at the low resistor corner
+xrsn outn cmsense vss sky130_fd_pr__res_high_po w=0.35 l=50.56
+xcfp outp cmsense sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74 $ 15 fF, lifts the sense pole
+xcfn outn cmsense sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 
 * error amplifier
-xcma cmda cmsense cmtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small gate on the sense node
-xcmb cmctl cmref cmtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ small gate on the sense node
-xcmt cmtail ign vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 200 uA
-xcla cmda cmda vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 uA diode
-xclb cmctl cmctl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 100 uA diode
+xcmt cmtail pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA
+xcma cmd cmsense cmtail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for input range at 0.6 V and 1.7 V supply
+xcmb ctl vcmo cmtail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcla cmd cmd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, so ctl balances near the nominal control current
+xclb ctl cmd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* correction current into the folding nodes
-xcip foldp cmctl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 2x, 0.2 mA nominal
-xcin foldn cmctl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 2x, 0.2 mA nominal
+* proportional and integral path: zero near 20 MHz
+xrz ctl zc vss sky130_fd_pr__res_high_po w=1 l=4.06 $ 1.7 kohm sets the loop gain above the zero
+xcz vss zc vss vss sky130_fd_pr__nfet_01v8 w=47 l=10 nf=4 ad=6.815 as=10.22 pd=48.16 ps=72.24 $ about 4 pF
 
-* bias decoupling, keeps the shared cascode gates still under common-mode swing
-xdcn vss vnc vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2 pF gate
-xdcp vdd vpc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2 pF gate
-xdcb vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 2 pF gate
+* ctl held about 0.3 V above ground so that the integrator does not wind down fully while
+* the outputs are still low at power-up
+xclp vdd vnc ctl vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wiring
+* bias decoupling
+xdcpc vdd vpc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ about 2 pF each
+xdcnc vss vnc vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xdcpb vdd gpb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xdcsb vss gsb vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xdcic vss incm vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* estimated wiring, on the inputs mostly the bottom plates of the coupling units
+cwip inp vss 250f
+cwin inn vss 250f
 cwop outp vss 20f
 cwon outn vss 20f
-cwfp foldp vss 15f
-cwfn foldn vss 15f
+cwfp foldp vss 25f
+cwfn foldn vss 25f
+cwgp gpp vss 20f
+cwgn gpn vss 20f
 
 .ends transconductor

@@ -149,6 +149,30 @@ xls cmsense pbias lss vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25
             cmfb_loop.insert_probe(self.NETLIST, "bias", "cmsense")
 
 
+class LoadTest(unittest.TestCase):
+    def test_integrating_switch_joins_output_and_leg(self):
+        lines = cmfb_loop.LOADS["integrating"].format(tag="t").splitlines()
+        switches = [line.split() for line in lines if line.startswith("xsw")]
+        self.assertEqual(len(switches), 2)
+        for words, output, leg in zip(switches, ("outpt", "outnt"), ("cstp", "cstn")):
+            self.assertEqual(words[1:5], [output, "vdd", leg, "0"])
+        legs = [line.split()[1] for line in lines if line.startswith("xcs")]
+        self.assertEqual(legs, ["cstp", "cstn"])
+
+    def test_dumping_switch_joins_the_outputs(self):
+        lines = cmfb_loop.LOADS["dumping"].format(tag="t").splitlines()
+        words = [line.split() for line in lines if line.startswith("xdump")][0]
+        self.assertEqual(words[1:5], ["outpt", "vdd", "outnt", "0"])
+
+    def test_bench_sets_both_common_modes(self):
+        ports = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcmo", "ign"]
+        deck = cmfb_loop.bench_deck("h.spice", "n.spice", "l.spice", "transconductor_loop", ports, 1.8)
+        self.assertIn("vcmo vcmo 0 0.6\n", deck)
+        self.assertIn("evcmi vcmi 0 vcr 0 1", deck)
+        with self.assertRaises(cmfb_loop.LoopError):
+            cmfb_loop.bench_deck("h.spice", "n.spice", "l.spice", "transconductor_loop", ports[::-1], 1.8)
+
+
 class WrdataTest(unittest.TestCase):
     def test_garbled(self):
         with tempfile.TemporaryDirectory() as folder:

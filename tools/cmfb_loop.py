@@ -10,17 +10,23 @@ import sys
 
 CELL = "transconductor"
 BREAK_NET = "cmsense"
-# common modes of the bias ladder, 2 vdd/3 and vdd/3
-VCMI_SHARE = 2.0 / 3.0
+# vcmo is the bias ladder's vdd/3, and vcmi comes from a copy of the bias block's replica
+# of the input device, so that the tail sits where it does in the macro at every corner
 VCMO_SHARE = 1.0 / 3.0
+VCMI_REPLICA = """\
+ivcr vdd vcr 58u
+xvcr vcr vcr vrr 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvrr vrr 0 0 sky130_fd_pr__res_high_po w=1 l=21.58
+evcmi vcmi 0 vcr 0 1
+"""
 IGN = 100e-6
 
 SWEEP = "ac dec 40 1e3 1e11"
 
 LOADS = {
     "integrating": """\
-xsw{tag}p outp{tag} cs{tag}p vdd 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xsw{tag}n outn{tag} cs{tag}n vdd 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xsw{tag}p outp{tag} vdd cs{tag}p 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xsw{tag}n outn{tag} vdd cs{tag}n 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xcs{tag}p cs{tag}p 0 sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 xcs{tag}n cs{tag}n 0 sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 cp{tag}p outp{tag} 0 0.1p
@@ -216,7 +222,7 @@ def bench_deck(header, netlist, loop_file, loop_name, ports, vdd):
     if ports[:8] != ["vdd", "vss", "inp", "inn", "outp", "outn", "vcmo", "ign"]:
         raise LoopError("unexpected ports of the transconductor: " + " ".join(ports))
     deck = [f"cmfb loop gain\n.include {header}\n.include {netlist}\n.include {loop_file}\n",
-            f"vsup vdd 0 {vdd}\nvcmi vcmi 0 {VCMI_SHARE * vdd:.6g}\nvcmo vcmo 0 {VCMO_SHARE * vdd:.6g}\n"]
+            f"vsup vdd 0 {vdd}\nvcmo vcmo 0 {VCMO_SHARE * vdd:.6g}\n" + VCMI_REPLICA]
     vectors = []
     for tag in LOADS:
         inner, outer = f"gate_{tag}", f"sense_{tag}"
