@@ -1,13 +1,24 @@
 #!/usr/bin/env python3
 """Writes spice/cap_array.spice: one Cs leg of unit MIM cells, a fixed part and six binary groups."""
 
+import math
 import sys
 
-UNIT = "sky130_fd_pr__cap_mim_m3_1 w=3.86 l=3.86"
-FIXED_UNITS = 24
+UNIT_SIDE = 4.43
+UNIT = f"sky130_fd_pr__cap_mim_m3_1 w={UNIT_SIDE} l={UNIT_SIDE}"
+UNIT_FARADS = 2e-15 * (UNIT_SIDE + 0.15) ** 2
+FIXED_UNITS = 5
+BITS = 6
 
-# top-plate transmission gate of each bit: width follows the group so that r*c stays the same
-GATES = {5: (32, 8), 4: (16, 4), 3: (8, 2), 2: (4, 1), 1: (2, 1), 0: (1, 1)}
+# top-plate gate of each group, nmos and pmos of equal width; the width follows the group so
+# that r*c stays the same, and fingers stay 4 um or less
+GATE_WIDTH_PER_UNIT = 1.5
+FINGER_MAX = 4.0
+
+
+def gate_size(bit):
+    width = max(GATE_WIDTH_PER_UNIT * 2 ** bit, 1.5)
+    return width, max(1, math.ceil(width / FINGER_MAX))
 
 
 def junctions(width, fingers):
@@ -18,28 +29,32 @@ def junctions(width, fingers):
 
 
 def main():
+    unit_ff = UNIT_FARADS * 1e15
+    middle = FIXED_UNITS + 2 ** (BITS - 1)
     lines = [
         "* one sampling-capacitor leg, written by tools/gen_cap_array.py (do not edit by hand)",
         "",
         ".subckt cap_array top vdd vss b5 b4 b3 b2 b1 b0",
         "",
-        "* unit: 2 ff/um2 * (3.86 + 0.15)^2 = 32.2 ff, so code 32 gives 56 units = 1.80 pf",
-        "* fixed part of 24 units keeps codes 0 and 63 at +7.3 and -3.8 db about code 32",
+        f"* unit: 2 ff/um2 * ({UNIT_SIDE} + 0.15)^2 = {unit_ff:.1f} ff, so code 32 gives {middle} units "
+        f"= {middle * unit_ff / 1000:.2f} pf",
+        f"* a small fixed part of {FIXED_UNITS} units, because the sampler compresses the gain of the "
+        "large codes and the range below code 32 sets the array",
     ]
     for index in range(1, FIXED_UNITS + 1):
         lines.append(f"xcf{index} top vss {UNIT}")
 
     lines += ["", "* each group hangs from the leg through a transmission gate, so an unused group floats",
               "* with its bottom plate grounded and never sees a forward-biased junction"]
-    for bit in range(5, -1, -1):
-        width, fingers = GATES[bit]
+    for bit in range(BITS - 1, -1, -1):
+        width, fingers = gate_size(bit)
         lines += ["", f"* bit {bit}, {2 ** bit} units"]
         for index in range(1, 2 ** bit + 1):
             lines.append(f"xc{bit}_{index} group{bit} vss {UNIT}")
         lines.append(f"xbn{bit} bitb{bit} b{bit} vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 {junctions(1, 1)} $ local complement")
         lines.append(f"xbp{bit} bitb{bit} b{bit} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 {junctions(2, 1)}")
         lines.append(f"xgn{bit} top b{bit} group{bit} vss sky130_fd_pr__nfet_01v8 w={width:g} l=0.15 nf={fingers} "
-                     f"{junctions(width, fingers)} $ 50 ohm at a 0.6 v leg and 110 ohm at 0.8 v for the 1 pf group")
+                     f"{junctions(width, fingers)}")
         lines.append(f"xgp{bit} top bitb{bit} group{bit} vdd sky130_fd_pr__pfet_01v8 w={width:g} l=0.15 nf={fingers} "
                      f"{junctions(width, fingers)} $ holds the on-resistance at the top of the leg range")
         lines.append(f"cw{bit} group{bit} vss {0.5 + 0.25 * 2 ** bit:g}f $ estimated wiring")
