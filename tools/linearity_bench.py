@@ -23,8 +23,7 @@ PAIR_HZ = (1.10e9, 1.19e9)
 BLOCKER_HZ = 1.1e9
 
 
-def figures(test, times, values):
-    setting = TESTS[test]
+def figures(test, setting, times, values):
     gain, _ = ifmeasure.tone(times, values, *FIRST, setting["tone_dbm"])
     if test == "oob_iip3":
         im3_dbc, iip3_dbm = ifmeasure.intermodulation(times, values, *SECOND, setting["pair_dbm"], *PAIR_HZ, gain)
@@ -37,8 +36,14 @@ def figures(test, times, values):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("test", choices=sorted(TESTS))
-    test = parser.parse_args(argv).test
-    setting = TESTS[test]
+    parser.add_argument("--pair-dbm", type=float, help="level of each tone of the pair (oob_iip3)")
+    arguments = parser.parse_args(argv)
+    test = arguments.test
+    setting = dict(TESTS[test])
+    if arguments.pair_dbm is not None:
+        if test != "oob_iip3":
+            parser.error("--pair-dbm belongs to oob_iip3")
+        setting["pair_dbm"] = arguments.pair_dbm
     try:
         bench = trim_bench.Bench()
         code, searched = trim_bench.search(bench)
@@ -46,7 +51,7 @@ def main(argv=None):
         bench.load(test, False, {"code": code, "switch_time": SWITCH_S, **parameters}, setting["source"])
         bench.start(STOP_S + 1e-9)
         times, values = bench.record(STOP_S)
-        results = figures(test, times, values)
+        results = figures(test, setting, times, values)
         for name, value in results:
             ifmeasure.finite(name, value)
     except trim_bench.FAILURES as error:
