@@ -1,4 +1,4 @@
-charge sampler main function: 1.010 ghz tone at -30 dbm, code 32
+charge sampler main function: 1.010 ghz tone at -30 dbm, code 32, dividers starting in slot 14
 .param code=32
 .param tone_dbm=-30
 
@@ -6,22 +6,5 @@ charge sampler main function: 1.010 ghz tone at -30 dbm, code 32
 .include supply.inc
 .include phase_start.inc
 .include tone.inc
-
-.tran 2p 250n 0 10p
-
-.control
-set num_threads=1
-save v(ifip) v(ifin) v(ifqp) v(ifqn) v(frame) v(vdd) i(vdd)
-run
-rusage trantime
-let ifi = v(ifip) - v(ifin)
-let ifq = v(ifqp) - v(ifqn)
-set wr_singlescale
-set wr_vecnames
-wrdata if.txt ifi ifq frame
-meas tran supply_avg avg i(vdd) from=150n to=250n
-meas tran supply_v avg v(vdd) from=150n to=250n
-let power_mw = -supply_avg * supply_v * 1000
-print power_mw
-.endc
+.include if_record.inc
 .end

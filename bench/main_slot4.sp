@@ -1,0 +1,10 @@
+charge sampler main function: 1.010 ghz tone at -30 dbm, code 32, dividers starting in slot 4
+.param code=32
+.param tone_dbm=-30
+
+.include fixture.inc
+.include supply.inc
+.include phase_start_slot4.inc
+.include tone.inc
+.include if_record.inc
+.end
