@@ -25,7 +25,7 @@ corners: generated
 unit:
 	$(PYTHON) tools/run_unit_tests.py
 
-layouts: layout-switch_bank
+layouts: layout-switch_bank layout-transconductor
 
 # every configuration in signoff/, one after another, each with every core
 test: generated layouts unit
@@ -43,4 +43,14 @@ build/layout/switch_bank.gds: layout/switch_bank.tcl
 	rm -f $@
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_bank.tcl < /dev/null > build/layout/switch_bank.log 2>&1
+	test -s $@
+
+# drawn transconductor, from the kit's device generators
+.PHONY: layout-transconductor
+layout-transconductor: build/layout/transconductor.gds
+
+build/layout/transconductor.gds: layout/transconductor.tcl
+	rm -f $@
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/transconductor.tcl < /dev/null > build/layout/transconductor.log 2>&1
 	test -s $@

@@ -32,19 +32,19 @@ xrip inp incm vss sky130_fd_pr__res_high_po w=0.35 l=41.97 $ 40 kohm, light on t
 xrin inn incm vss sky130_fd_pr__res_high_po w=0.35 l=41.97
 xpic incm pref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 15 uA
 
-* folding sources, also driven by the input through mim
+* folding sources, also driven by the input through mim units whose bottom plates are on the input
 xpfp foldp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.2 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6 $ 4.7 mA, no degeneration for the lowest noise
 xpfn foldn gpn vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.2 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6
-xcpp1 inn gpp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcpp2 inn gpp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcpp3 inn gpp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcpp4 inn gpp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcpp5 inn gpp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcpn1 inp gpn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcpn2 inp gpn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcpn3 inp gpn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcpn4 inp gpn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcpn5 inp gpn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpp1 gpp inn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpp2 gpp inn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpp3 gpp inn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpp4 gpp inn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpp5 gpp inn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpn1 gpn inp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpn2 gpn inp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpn3 gpn inp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpn4 gpn inp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcpn5 gpn inp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 xrgpp gpp gpb vss sky130_fd_pr__res_high_po w=0.35 l=4.39 $ 5 kohm sets a 50 ns gate settling at power-up
 xrgpn gpn gpb vss sky130_fd_pr__res_high_po w=0.35 l=4.39
 
@@ -54,7 +54,7 @@ xpcn outn vpc foldn foldn sky130_fd_pr__pfet_01v8 w=120 l=0.2 nf=24 ad=17.4 as=1
 xncp outp vnc snp vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.25 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xncn outn vnc snn vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.25 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 
-* sinks, also driven by the input through mim
+* sinks, also driven by the input through mim units whose bottom plates are on the input
 xnsp snp gsp ssp vss sky130_fd_pr__nfet_01v8 w=110 l=0.25 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127 $ 1.6 mA
 xnsn snn gsn ssn vss sky130_fd_pr__nfet_01v8 w=110 l=0.25 nf=22 ad=15.95 as=17.4 pd=116.4 ps=127
 xrsp1 ssp vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36 $ 30 ohm, five 150 ohm units
@@ -67,12 +67,12 @@ xrsn2 ssn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrsn3 ssn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrsn4 ssn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
 xrsn5 ssn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.36
-xcsp1 inn gsp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcsp2 inn gsp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcsp3 inn gsp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcsn1 inp gsn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcsn2 inp gsn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
-xcsn3 inp gsn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsp1 gsp inn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsp2 gsp inn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsp3 gsp inn sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsn1 gsn inp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsn2 gsn inp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcsn3 gsn inp sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 xrgsp gsp gsb vss sky130_fd_pr__res_high_po w=0.35 l=4.39
 xrgsn gsn gsb vss sky130_fd_pr__res_high_po w=0.35 l=4.39
 
@@ -128,15 +128,5 @@ xdcnc vss vnc vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20
 xdcpb vdd gpb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xdcsb vss gsb vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xdcic vss incm vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-
-* estimated wiring, on the inputs mostly the bottom plates of the coupling units
-cwip inp vss 250f
-cwin inn vss 250f
-cwop outp vss 20f
-cwon outn vss 20f
-cwfp foldp vss 25f
-cwfn foldn vss 25f
-cwgp gpp vss 20f
-cwgn gpn vss 20f
 
 .ends transconductor

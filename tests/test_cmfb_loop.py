@@ -87,18 +87,57 @@ class CrossoverTest(unittest.TestCase):
     def test_never_crosses(self):
         freqs = [10 ** (3 + k / 10) for k in range(40)]
         gains = [100.0 / (1 + 1j * f / 1e12) for f in freqs]
-        with self.assertRaises(cmfb_loop.LoopError):
+        with self.assertRaises(cmfb_loop.LoopFailure):
             cmfb_loop.crossover(freqs, gains)
 
     def test_starts_below_unity(self):
         freqs, gains = self.single_pole(0.5, 1e6, 1e8)
-        with self.assertRaises(cmfb_loop.LoopError):
+        with self.assertRaises(cmfb_loop.LoopFailure):
             cmfb_loop.crossover(freqs, gains)
 
     def test_positive_feedback_refused(self):
         freqs, gains = self.single_pole(-100.0, 1e6, 1e8)
-        with self.assertRaises(cmfb_loop.LoopError):
+        with self.assertRaises(cmfb_loop.LoopFailure):
             cmfb_loop.crossover(freqs, gains)
+
+
+def two_pole(dc_gain, pole, extra_pole):
+    freqs = [10 ** (3 + k / 40) for k in range(321)]
+    return freqs, [dc_gain / ((1 + 1j * f / pole) * (1 + 1j * f / extra_pole)) for f in freqs]
+
+
+class ReportTest(unittest.TestCase):
+    def printed(self, gains):
+        out = io.StringIO()
+        freqs = two_pole(100.0, 1e6, 1e8)[0]
+        with redirect_stdout(out):
+            cmfb_loop.report(freqs, gains)
+        return out.getvalue()
+
+    def values(self, text):
+        return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in text.splitlines() if "=" in line}
+
+    def test_worst_load_in_both_orders(self):
+        # 52.5 deg with the second pole at 100 MHz, about 84 deg with it at 10 GHz
+        low, high = two_pole(100.0, 1e6, 1e8)[1], two_pole(100.0, 1e6, 1e10)[1]
+        for integrating, dumping, worst in ((low, high, "integrating"), (high, low, "dumping")):
+            values = self.values(self.printed({"integrating": integrating, "dumping": dumping}))
+            self.assertAlmostEqual(values["phase_margin_deg"], 52.5, delta=0.3)
+            self.assertEqual(values["phase_margin_deg"], values[f"phase_margin_{worst}_deg"])
+
+    def test_positive_feedback_gives_no_margin(self):
+        text = self.printed({"integrating": two_pole(-100.0, 1e6, 1e8)[1], "dumping": two_pole(100.0, 1e6, 1e10)[1]})
+        values = self.values(text)
+        self.assertNotIn("phase_margin_deg", values)
+        self.assertNotIn("phase_margin_integrating_deg", values)
+        self.assertIn("phase_margin_dumping_deg", values)
+        self.assertIn("integrating load", text)
+        self.assertIn("not negative feedback", text)
+
+    def test_dead_loop_gives_no_margin(self):
+        text = self.printed({"integrating": two_pole(100.0, 1e6, 1e8)[1], "dumping": two_pole(0.5, 1e6, 1e8)[1]})
+        self.assertNotIn("phase_margin_deg", self.values(text))
+        self.assertIn("dumping load: loop gain is below 0 dB", text)
 
 
 class WorstTest(unittest.TestCase):
@@ -247,6 +286,23 @@ class MainTest(unittest.TestCase):
         self.assertNotEqual(status, 0)
         self.assertNotIn("phase_margin", out)
         self.assertIn("cmsense", err)
+
+    def test_failed_loop_is_a_measured_miss(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = pathlib.Path(folder, "header.spice")
+            header.write_text("* empty\n")
+            netlist = pathlib.Path(folder, "cells.spice")
+            netlist.write_text(ProbeInsertionTest.NETLIST)
+            freqs, positive = two_pole(-100.0, 1e6, 1e8)
+            gains = {"integrating": positive, "dumping": positive}
+            with mock.patch.object(cmfb_loop, "run_ngspice"), \
+                    mock.patch.object(cmfb_loop, "loop_gains", return_value=(freqs, gains)), \
+                    mock.patch.object(cmfb_loop, "bench_deck", return_value="deck\n"):
+                status, out, err = self.run_main({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                                                  "SIGNOFF_DIR": folder, "SIGNOFF_VDD": "1.8"})
+        self.assertEqual(status, 0)
+        self.assertNotIn("phase_margin_deg", out)
+        self.assertIn("not negative feedback", out)
 
     def test_unset_environment(self):
         status, out, _ = self.run_main({"SIGNOFF_HEADER": ""})

@@ -44,6 +44,10 @@ class LoopError(Exception):
     pass
 
 
+class LoopFailure(LoopError):
+    """The circuit has no phase margin to measure: its loop is dead, positive or never crosses 0 dB."""
+
+
 def logical_lines(text):
     """Netlist lines with continuations joined and comments removed."""
     lines = []
@@ -189,10 +193,10 @@ def crossover(freqs, gains):
     if len(freqs) != len(gains) or len(freqs) < 2:
         raise LoopError("loop gain sweep is empty")
     if abs(gains[0]) <= 1.0:
-        raise LoopError(f"loop gain is below 0 dB at {freqs[0]:.3g} Hz")
+        raise LoopFailure(f"loop gain is below 0 dB at {freqs[0]:.3g} Hz")
     phase0 = math.degrees(cmath.phase(gains[0]))
     if abs(phase0) > 90.0:
-        raise LoopError(f"loop gain phase is {phase0:.0f} deg at {freqs[0]:.3g} Hz, the loop is not negative feedback")
+        raise LoopFailure(f"loop gain phase is {phase0:.0f} deg at {freqs[0]:.3g} Hz, the loop is not negative feedback")
 
     phases = [phase0]
     for previous, current in zip(gains, gains[1:]):
@@ -207,7 +211,7 @@ def crossover(freqs, gains):
             logf = math.log10(freqs[k - 1]) + share * (math.log10(freqs[k]) - math.log10(freqs[k - 1]))
             phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
             return 10 ** logf, 180.0 + phase
-    raise LoopError(f"loop gain never crosses 0 dB below {freqs[-1]:.3g} Hz")
+    raise LoopFailure(f"loop gain never crosses 0 dB below {freqs[-1]:.3g} Hz")
 
 
 def worst(margins):
@@ -264,6 +268,25 @@ def loop_gains(voltage_data, current_data, tags):
     return freqs, gains
 
 
+def report(freqs, gains):
+    """Print the margins; a load whose loop has none is named with the reason, and then no worst margin is printed."""
+    results, failures = {}, {}
+    for tag in LOADS:
+        try:
+            results[tag] = crossover(freqs, gains[tag])
+        except LoopFailure as failure:
+            failures[tag] = failure
+    for tag, failure in failures.items():
+        print(f"cmfb_loop: {tag} load: {failure}")
+    if not failures:
+        _, margin = worst({tag: pm for tag, (_, pm) in results.items()})
+        print(f"phase_margin_deg = {margin:.2f}")
+    for tag, (ugf, pm) in results.items():
+        print(f"phase_margin_{tag}_deg = {pm:.2f}")
+    for tag, (ugf, pm) in results.items():
+        print(f"ugf_{tag}_mhz = {ugf / 1e6:.2f}")
+
+
 def main():
     try:
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
@@ -288,17 +311,10 @@ def main():
         run_ngspice(deck, workdir)
 
         freqs, gains = loop_gains(workdir / "loop_voltage.txt", workdir / "loop_current.txt", list(LOADS))
-        results = {tag: crossover(freqs, gains[tag]) for tag in LOADS}
-        _, margin = worst({tag: pm for tag, (_, pm) in results.items()})
+        report(freqs, gains)
     except LoopError as error:
         print(f"cmfb_loop: {error}", file=sys.stderr)
         return 1
-
-    print(f"phase_margin_deg = {margin:.2f}")
-    for tag, (ugf, pm) in results.items():
-        print(f"phase_margin_{tag}_deg = {pm:.2f}")
-    for tag, (ugf, pm) in results.items():
-        print(f"ugf_{tag}_mhz = {ugf / 1e6:.2f}")
     return 0
 
 
