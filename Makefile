@@ -25,7 +25,13 @@ corners: generated
 unit:
 	$(PYTHON) tools/run_unit_tests.py
 
-layouts: layout-switch_bank layout-transconductor
+layouts: layout-switch_bank layout-transconductor build/extracted/transconductor.merged.spice
+
+# the extracted transconductor with its fingers joined, which the macro's benches simulate;
+# magic's netlist has one device per finger and runs about 30 times slower
+build/extracted/transconductor.merged.spice: build/layout/transconductor.gds tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/transconductor.toml transconductor
+	$(PYTHON) tools/merge_fingers.py build/extracted/transconductor.spice $@
 
 # every configuration in signoff/, one after another, each with every core
 test: generated layouts unit
