@@ -3,7 +3,7 @@ CONFIG := signoff/charge_sampler.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all main corners unit generated layouts test clean
+.PHONY: all main corners crossings mismatch slope unit generated layouts test clean
 
 all: generated
 
@@ -14,13 +14,30 @@ spice/cap_array.spice: tools/gen_cap_array.py
 generated: spice/cap_array.spice
 
 # the whole circuit at typical: gain, image rejection and power
-main: generated
+main: generated layouts
 	$(SIGNOFF) sim $(CONFIG) main --corner tt --samples 0
 
 # every transistor bench at the three corners, outside ci
-corners: generated
+corners: generated layouts
 	for bench in main oob_iip3 blocker noise cmfb phase_timing; do \
 	  for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner; done; done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside ci
+CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_passives_low ff_passives_high
+CROSSING_BENCHES := termination_check transconductor_ac cmfb vcmi_loop bias_startup phase_timing phase_startup output_node main
+crossings: generated layouts
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim tests/cases/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --out build/signoff/crossings.$$corner; done 2>&1 | tee build/crossings.log
+
+# main with 30 mismatch samples at typical, outside ci
+mismatch: generated layouts
+	$(SIGNOFF) sim $(CONFIG) main --corner tt --samples 30 --out build/signoff/mismatch 2>&1 | tee build/mismatch.log
+
+# out-of-band iip3 at two pair levels, for the 3:1 slope, outside ci
+slope: generated layouts
+	for level in -35 -30; do \
+	  $(SIGNOFF) sim -D pair_dbm=$$level $(CONFIG) oob_iip3 --corner tt --out build/signoff/slope$$level; done 2>&1 | tee build/slope.log
 
 unit:
 	$(PYTHON) tools/run_unit_tests.py
