@@ -6,7 +6,7 @@ charge sampler power-up: supply ramp with no initial conditions, 1.010 ghz tone 
 .include supply_ramp.inc
 .include tone.inc
 
-.tran 2p 400n 0 10p uic
+.tran 2p 800n 0 10p uic
 
 .control
 set num_threads=1
