@@ -191,27 +191,24 @@ foreach {leg y} $track {
     rect m2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-# read and reset gates, one column per leg; the reset pmos is split in two
+# reset and read gates, one column per leg; each reset switch is split in two rows
 set column_x {-7.47 -2.49 2.49 7.47}
 set column_leg {csip csqp csqn csin}
 set column_if {ifip ifqp ifqn ifin}
 set column_tag {ip qp qn in}
-set row_y {read_n -9.17 reset_n -14.74 read_p -21.295 reset_pa -26.955 reset_pb -32.615}
-set bottom -36.1
+set row_y {reset_a -9.17 reset_b -14.74 read_n -20.31 read_p -26.865}
+set bottom -30.35
 set inverter_x -12.1
 set read_track -13.3
-set reset_track -12.66
 set readb_track -10.2
-set resetb_track -10.85
 
 foreach x $column_x leg $column_leg tag $column_tag {
     foreach {row y} $row_y {
         switch $row {
+            reset_a {device xrs_${tag}_a nfet_01v8_lvt 4 8 $x $y 0 1 -60 +60}
+            reset_b {device xrs_${tag}_b nfet_01v8_lvt 4 8 $x $y 0 1 -60 +60}
             read_n {device xrd_${tag}_n nfet_01v8 4 8 $x $y 0 1 -60 +60}
-            reset_n {device xrs_${tag}_n nfet_01v8 4 8 $x $y 0 1 -60 +60}
             read_p {device xrd_${tag}_p pfet_01v8 4 8 $x $y 0 1 -60 +60}
-            reset_pa {device xrs_${tag}_pa pfet_01v8 4 8 $x $y 0 1 -60 +60}
-            reset_pb {device xrs_${tag}_pb pfet_01v8 4 8 $x $y 0 1 -60 +60}
         }
 
         # leg on the inner strips, pin or vcmo on the others
@@ -237,59 +234,49 @@ foreach x $column_x leg $column_leg tag $column_tag {
 
 # gate lines along each row
 foreach {row y} $row_y {
-    if {[string match *_n $row]} {
-        set pad_bottom 2.16
-        set pad_top 2.39
-    } else {
+    if {$row == "read_p"} {
         set pad_bottom 2.205
         set pad_top 2.435
+        set line_left [expr {$readb_track - 0.2}]
+    } else {
+        set pad_bottom 2.16
+        set pad_top 2.39
+        set line_left -14.4
     }
     foreach x $column_x {
         gate_bar $x $y 4 8 $pad_bottom $pad_top
     }
-    switch $row {
-        read_n - reset_n {set line_left -14.4}
-        read_p {set line_left [expr {$readb_track - 0.2}]}
-        default {set line_left [expr {$resetb_track - 0.2}]}
-    }
     rect m1 $line_left [expr {$y + $pad_bottom}] 9.37 [expr {$y + $pad_top}]
 }
 
+set y_reset_a [dict get $row_y reset_a]
+set y_reset_b [dict get $row_y reset_b]
+set y_read_n [dict get $row_y read_n]
+set y_read_p [dict get $row_y read_p]
+
+# join the two reset gate lines
+rect m1 -14.4 [expr {$y_reset_b + 2.16}] -14.17 [expr {$y_reset_a + 2.39}]
+
 # vcmo lines of the reset rows
-foreach row {reset_n reset_pa reset_pb} {
-    set y [dict get $row_y $row]
+foreach y [list $y_reset_a $y_reset_b] {
     rect m2 -9.52 [expr {$y - 1.6}] 11.8 [expr {$y - 0.4}]
     stack23 11.62 [expr {$y - 1.0}]
 }
-vertical m3 11.62 [expr {[dict get $row_y reset_pb] - 1.165}] [expr {[dict get $row_y reset_n] - 0.835}] 0.17
+vertical m3 11.62 [expr {$y_reset_b - 1.165}] [expr {$y_reset_a - 0.835}] 0.17
 
-# local inverters for readb and resetb
-set y_read_n [dict get $row_y read_n]
-set y_reset_n [dict get $row_y reset_n]
-set y_read_p [dict get $row_y read_p]
-set y_reset_p [dict get $row_y reset_pa]
-set y_reset_pb [dict get $row_y reset_pb]
-
+# local inverter for readb
 device xrdn nfet_01v8 2 2 $inverter_x $y_read_n
-device xrsn nfet_01v8 4 2 $inverter_x $y_reset_n
 device xrdp pfet_01v8 4 2 $inverter_x $y_read_p
-device xrsp pfet_01v8 4 4 $inverter_x $y_reset_p
 
 gate_bar $inverter_x $y_read_n 2 2 1.16 1.39
 rect m1 [expr {$inverter_x + 0.095}] [expr {$y_read_n + 1.16}] [expr {$inverter_x + 0.385}] [expr {$y_read_n + 2.39}]
-gate_bar $inverter_x $y_reset_n 4 2 2.16 2.39
 gate_bar $inverter_x $y_read_p 4 2 2.205 2.435
 rect m1 [expr {$read_track - 0.16}] [expr {$y_read_p + 2.205}] [expr {$inverter_x + 0.385}] [expr {$y_read_p + 2.435}]
-gate_bar $inverter_x $y_reset_p 4 4 2.205 2.435
-rect m1 [expr {$reset_track - 0.16}] [expr {$y_reset_p + 2.205}] [expr {$inverter_x + 0.865}] [expr {$y_reset_p + 2.435}]
 
-# read and reset down to the pmos gates
+# read down to the pmos gate
 stack13 $read_track [expr {$y_read_n + 2.275}]
 stack13 $read_track [expr {$y_read_p + 2.32}]
 vertical m3 $read_track [expr {$y_read_p + 2.32}] [expr {$y_read_n + 2.275}] 0.17
-stack13 $reset_track [expr {$y_reset_n + 2.275}]
-stack13 $reset_track [expr {$y_reset_p + 2.32}]
-vertical m3 $reset_track [expr {$y_reset_p + 2.32}] [expr {$y_reset_n + 2.275}] 0.17
 
 # readb from the middle strips to the read pmos gates
 strip_via $inverter_x [expr {$y_read_n + 0.2}] [expr {$y_read_n + 0.8}]
@@ -301,21 +288,8 @@ stack23 $readb_track [expr {$y_read_p + 1.0}]
 stack13 $readb_track [expr {$y_read_p + 2.32}]
 vertical m3 $readb_track [expr {$y_read_p + 0.835}] [expr {$y_read_n + 0.665}] 0.17
 
-# resetb from the middle strips to the reset pmos gates
-strip_via $inverter_x [expr {$y_reset_n + 0.6}] [expr {$y_reset_n + 1.4}]
-rect m2 [expr {$inverter_x - 0.13}] [expr {$y_reset_n + 0.55}] [expr {$resetb_track + 0.185}] [expr {$y_reset_n + 1.45}]
-stack23 $resetb_track [expr {$y_reset_n + 1.0}]
-foreach strip {-0.48 0.48} {
-    strip_via [expr {$inverter_x + $strip}] [expr {$y_reset_p + 0.6}] [expr {$y_reset_p + 1.4}]
-}
-rect m2 [expr {$inverter_x - 0.61}] [expr {$y_reset_p + 0.55}] [expr {$resetb_track + 0.185}] [expr {$y_reset_p + 1.45}]
-stack23 $resetb_track [expr {$y_reset_p + 1.0}]
-stack13 $resetb_track [expr {$y_reset_p + 2.32}]
-stack13 $resetb_track [expr {$y_reset_pb + 2.32}]
-vertical m3 $resetb_track [expr {$y_reset_pb + 2.155}] [expr {$y_reset_n + 1.165}] 0.17
-
 # inverter sources to their rings
-foreach {y w nf strap} [list $y_read_n 2 2 -1.785 $y_reset_n 4 2 -2.785 $y_read_p 4 2 -2.83 $y_reset_p 4 4 -2.83] {
+foreach {y w nf strap} [list $y_read_n 2 2 -1.785 $y_read_p 4 2 -2.83] {
     set half [expr {$w / 2.0}]
     set edge [expr {0.24 * $nf}]
     set strips {}
@@ -333,15 +307,12 @@ foreach {y w nf strap} [list $y_read_n 2 2 -1.785 $y_reset_n 4 2 -2.785 $y_read_
 rect m1 [expr {$inverter_x + 0.365}] [expr {$y_read_n - 2.9}] [expr {$inverter_x + 1.0}] [expr {$y_read_n - 1.67}]
 
 # supply straps
-foreach y [list [expr {$y_read_n - 2.785}] [expr {$y_reset_n - 2.785}]] {
-    rect m1 -13.3 [expr {$y - 0.115}] 10.6 [expr {$y + 0.115}]
+foreach y [list $y_reset_a $y_reset_b $y_read_n] {
+    rect m1 -13.3 [expr {$y - 2.9}] 10.6 [expr {$y - 2.67}]
 }
-rect m1 10.3 [expr {$y_reset_n - 2.9}] 10.6 -2.17
-foreach y [list $y_read_p $y_reset_p $y_reset_pb] {
-    rect m1 -13.7 [expr {$y - 2.945}] 11.2 [expr {$y - 2.715}]
-}
-rect m1 10.8 [expr {$y_reset_pb - 2.945}] 11.2 [expr {$y_read_p - 2.715}]
-rect nwell [expr {$inverter_x - 1.795}] [expr {$y_reset_pb - 3.095}] 10.225 [expr {$y_read_p + 3.095}]
+rect m1 10.3 [expr {$y_read_n - 2.9}] 10.6 -2.17
+rect m1 -13.7 [expr {$y_read_p - 2.945}] 11.2 [expr {$y_read_p - 2.715}]
+rect nwell [expr {$inverter_x - 1.795}] [expr {$y_read_p - 3.095}] 10.225 [expr {$y_read_p + 3.095}]
 
 # ports, in the order of the subcircuit
 pin vdd m1 -14.4 [expr {$y_read_p - 2.945}] -13.7 [expr {$y_read_p - 2.715}]
@@ -362,14 +333,14 @@ foreach name {ifip ifin ifqp ifqn} {
     set x [dict get $if_x $name]
     pin $name m3 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] [expr {$bottom + 0.5}]
 }
-pin vcmo m3 11.45 [expr {$y_reset_pb - 1.165}] 11.79 [expr {$y_reset_pb - 0.665}]
+pin vcmo m3 11.45 [expr {$y_reset_b - 1.165}] 11.79 [expr {$y_reset_b - 0.665}]
 foreach phase {phi_ip phi_qn phi_in phi_qp} {
     set y [dict get $phase_bus $phase]
     pin $phase m4 -14.4 [expr {$y - 0.2}] -13.9 [expr {$y + 0.2}]
 }
 pin dump m3 -0.17 18.1 0.17 18.6
 pin read m1 -14.4 [expr {$y_read_n + 2.16}] -13.9 [expr {$y_read_n + 2.39}]
-pin reset m1 -14.4 [expr {$y_reset_n + 2.16}] -13.9 [expr {$y_reset_n + 2.39}]
+pin reset m1 -14.4 [expr {$y_reset_a + 2.16}] -13.9 [expr {$y_reset_a + 2.39}]
 
 select top cell
 gds write $output

@@ -21,11 +21,9 @@ xdump_b outp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 a
 xdump_c outp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdump_d outp dump outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* local complements for the transmission gates
+* local complement for the read gates
 xrdn readb read vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ drives four 32 um pmos gates
 xrdp readb read vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrsn resetb reset vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives eight 32 um pmos gates
-xrsp resetb reset vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * read gates, leg to if pin; 50 ohm at 0.6 v and 110 ohm at 0.8 v settle the 0.65 pf of leg and pin
 * in series within the two slots, where the nmos carries most of the current
@@ -38,20 +36,17 @@ xrd_qp_p csqp readb ifqp vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as
 xrd_qn_n csqn read ifqn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xrd_qn_p csqn readb ifqn vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
-* reset gates, leg to vcmo; 50 ohm near vcmo clears a 2 pf leg to 1% in the two slots,
-* because a residue would add an iir term that lifts the gain of the large codes;
-* each pmos is drawn as two devices of eight fingers
-xrs_ip_n csip reset vcmo vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_ip_pa csip resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_ip_pb csip resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_in_n csin reset vcmo vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_in_pa csin resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_in_pb csin resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_qp_n csqp reset vcmo vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_qp_pa csqp resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_qp_pb csqp resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_qn_n csqn reset vcmo vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_qn_pa csqn resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xrs_qn_pb csqn resetb vcmo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* reset switches, leg to vcmo
+* an lvt nmos alone has the gate drive, since the leg stays within 0.25 v of vcmo;
+* w=64 (about 20 ohm near vcmo) clears a 4 pf leg in the two slots, because a residue
+* lifts the gain of the large codes; drawn as two devices of eight fingers
+xrs_ip_a csip reset vcmo vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_ip_b csip reset vcmo vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_in_a csin reset vcmo vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_in_b csin reset vcmo vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_qp_a csqp reset vcmo vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_qp_b csqp reset vcmo vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_qn_a csqn reset vcmo vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrs_qn_b csqn reset vcmo vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 .ends switch_bank

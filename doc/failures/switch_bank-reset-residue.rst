@@ -15,3 +15,5 @@ Fix
 ---
 
 The reset gates are nfet_01v8 w=32 with pfet_01v8 w=64 (50 ohm near vcmo) and the read gates nfet_01v8 w=32 with pfet_01v8 w=32, with larger local inverters and phase generator drivers. Untrimmed gain at tt fell from 23.9 dB to 22.3 dB, and image rejection rose from 28.6 dB to 31.2 dB (bench main, tt, schematic).
+
+Those reset gates were later replaced by an nfet_01v8_lvt alone (failure note "Trim range held back by the reset transmission gates").
