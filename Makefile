@@ -2,6 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/charge_sampler.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+JOBS ?=
 
 .PHONY: all main corners crossings mismatch slope unit generated layouts test clean
 
@@ -27,12 +28,12 @@ CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_passives_low ff_passives_high
 CROSSING_BENCHES := termination_check transconductor_ac cmfb vcmi_loop bias_startup phase_timing phase_startup output_node main
 crossings: generated layouts
 	for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim tests/cases/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	  $(SIGNOFF) sim tests/cases/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 $(JOBS) \
 	    --out build/signoff/crossings.$$corner; done 2>&1 | tee build/crossings.log
 
 # main with 30 mismatch samples at typical, outside ci
 mismatch: generated layouts
-	$(SIGNOFF) sim $(CONFIG) main --corner tt --samples 30 --out build/signoff/mismatch 2>&1 | tee build/mismatch.log
+	$(SIGNOFF) sim $(CONFIG) main --corner tt --samples 30 $(JOBS) --out build/signoff/mismatch 2>&1 | tee build/mismatch.log
 
 # out-of-band iip3 at two pair levels, for the 3:1 slope, outside ci
 slope: generated layouts
