@@ -40,7 +40,7 @@ def main(run, out):
     right.set_ylabel("amplitude (dBV)")
     right.set_ylim(-120, 0)
     right.grid(True)
-    figure.suptitle("1.010 GHz at -30 dBm, code 32, tt (schematic)", fontsize=10)
+    figure.suptitle("1.010 GHz at -30 dBm, code 32, tt (transconductor and switch bank extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(Path(out) / "if_output_tt.png")
 

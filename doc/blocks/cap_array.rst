@@ -52,3 +52,4 @@ The gain does not follow 1/Cs. Charge sharing on the output node Cp costs more a
 A scratch study at tt with an ideal transconductor (22 mS per side, 6.2 kohm and 110 fF per output) and the real switch bank and phase generator separated the two effects. With plain capacitors in place of the array, doubling the leg from 2 to 4 pF lowered the gain by 3.96 dB with the reset gates of the first cut, 5.51 dB with an ideal reset switch and 5.21 dB with a single nfet_01v8_lvt w=64 as the reset switch, against 6.02 dB for 1/Cs. Wider top-plate gates gained nothing, because the group's charge has the whole frame to settle before the read. The switch bank therefore resets each leg through an lvt NMOS, and the array takes a small fixed part with a larger unit, since no binary array whose fixed part keeps the 0-to-1 step under 0.5 dB can reach -3.5 dB with the compressed large codes otherwise. In the same study this array read +5.9 and -3.7 dB about code 32, with steps of 0.06 dB from code 0 to 1 and 0.15 dB from 31 to 32.
 
 The array's figures in the macro at every corner are those of bench trim, listed in the datasheet.
+Code 1 reads 0.09 dB above code 0 at tt and 0.15 dB at ff_hot (bench trim), because at the smallest legs the charge sharing on the output node outweighs the last unit. The gain falls monotonically from code 1 upwards, and no search comes near code 0.
