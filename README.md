@@ -1,6 +1,6 @@
 # MoreBand charge sampler
 
-A SKY130 analog hard macro: the SAW-less receive front end of a multi-band radio. It is a quadrature band-pass FIR charge-sampling downconverter for 0.5 to 1 GHz, tuned only by its clocks, that turns a 1.010 GHz tone with LO at 1 GHz into a 10 MHz complex IF sampled at 250 MS/s. A shunt poly termination matches the 100 ohm differential source, a folded-cascode transconductor drives a switch bank that integrates each LO quarter period onto binary-weighted MIM sampling capacitors with the weights +1, -j, -1, +j, and a static-CMOS phase generator makes the windows from a 2 GHz clock. The capacitor code (code5 to code0) sets the gain and is trimmed once in production.
+A SKY130 analog hard macro: the SAW-less receive front end of a multi-band radio. It is a quadrature band-pass FIR charge-sampling downconverter for 0.5 to 1 GHz, tuned only by its clocks, that turns a 1.010 GHz tone with LO at 1 GHz into a 10 MHz complex IF sampled at 250 MS/s. A shunt poly termination matches the 100 ohm differential source, a current-reusing folded-cascode transconductor drives a switch bank that integrates each LO quarter period onto binary-weighted MIM sampling capacitors with the weights +1, -j, -1, +j, and a static-CMOS phase generator makes the windows and the ADC's frame clock from a 2 GHz clock. The capacitor code (code5 to code0) sets the gain and is trimmed once in production.
 
 ```
  rfp,rfn --+-- termination -- vcmi          iref -- bias -- ign, vcmi, vcmo
@@ -9,61 +9,66 @@ A SKY130 analog hard macro: the SAW-less receive front end of a multi-band radio
                 (CMFB to vcmo)                   |    |    ==> ifqp,ifqn (Q)
                                      4 x cap_array    phi_ip phi_qn phi_in phi_qp
  code[5:0] --------------------------> (Cs legs)      dump read reset
- clkp,clkn (2 GHz) -----------------------------> phase_generator
+ clkp,clkn (2 GHz) -----------------------------> phase_generator --> frame (ADC clock)
 ```
 
-Every block is a hand-written SPICE subcircuit on the kit's devices in `spice/`, and `spice/charge_sampler.spice` instantiates them with the estimated wire loads between them. Nothing is drawn yet, so every figure below comes from the schematic with estimated wiring.
+Every block is a hand-written SPICE subcircuit on the kit's devices in `spice/`, and `spice/charge_sampler.spice` instantiates them with the estimated wire loads between them. The transconductor and the switch bank are drawn in Magic from the kit's device generators (`layout/`), and every bench of the macro simulates them extracted. The other blocks stay schematic with estimated wiring.
 
 ## Results
 
-Figures of the CI run of revision 530c578 on 2026-12-21 (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` over the schematic with estimated wiring, stock ngspice). Later revisions change only documents. The verdict of that run is SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
+Figures of the bench runs of revision 8e0f1f2 at the three corners (`signoff sim` of every top-level bench, transconductor and switch bank extracted, the other blocks schematic). The CI run of that revision (below) reran them with the same netlists and seeds. Its verdict is SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Main function, image rejection (code 32) | at least 25 dB | 31.2 dB | 37.4 dB | 31.8 dB | met |
-| Main function with mismatch, 6 samples at tt | at least 25 dB | 30.3 to 31.2 dB | | | met |
-| Untrimmed gain, code 32 | at least 20 dB | 22.3 dB | 15.6 dB | 20.1 dB | missed at ss_cold |
-| Conversion gain, trimmed at 27 C and 1.8 V, held | 22 to 26 dB | 23.9 dB (code 16) | 16.4 dB (code 9) | 21.8 dB (code 11) | missed at ss_cold and ff_hot |
-| Trim step | at most 0.5 dB | 0.15 dB | 0.37 dB | 0.11 dB | met |
-| Out-of-band IIP3 (1.10 and 1.19 GHz) | at least -12 dBm | -7.9 dBm | -11.5 dBm | -9.5 dBm | met |
-| Out-of-band IIP3, stretch at tt | at least -8 dBm | -7.9 dBm | | | met |
-| Desense under a -27 dBm blocker at 1.1 GHz | at most 1 dB | 0.24 dB | -0.63 dB | 0.35 dB | met |
-| Noise figure (estimate from .noise, alias folding and kT/C) | at most 12 dB | 12.2 dB | 10.6 dB | 13.9 dB | missed at tt and ff_hot |
-| Supply power at tt | at most 28 mW | 20.7 mW | | | met |
-| CMFB phase margin, worst of integrating and dumping load | at least 45 deg | 110 deg | no crossing | no crossing | missed at ss_cold and ff_hot |
+| Main function, image rejection (code 32) | at least 25 dB | 30.7 dB | 30.4 dB | 30.9 dB | met |
+| Untrimmed gain, code 32 | at least 20 dB | 22.9 dB | 22.7 dB | 22.7 dB | met |
+| Conversion gain, trimmed at 27 C and 1.8 V, held | 22 to 26 dB | 23.95 dB (code 25) | 24.68 dB (code 20) | 23.30 dB (code 28) | met |
+| Trim step | at most 0.5 dB | 0.22 dB | 0.22 dB | 0.22 dB | met |
+| Out-of-band IIP3 (1.10 and 1.19 GHz), at the held code | at least -12 dBm | -8.8 dBm | -11.6 dBm | -6.8 dBm | met |
+| Out-of-band IIP3, stretch at tt | at least -8 dBm | -8.8 dBm | | | missed (stretch, gates nothing) |
+| Desense under a -27 dBm blocker, at the held code | at most 1 dB | 0.39 dB | 0.74 dB | 0.22 dB | met |
+| Noise figure (estimate from .noise, alias folding and kT/C) | at most 12 dB | 10.5 dB | 9.1 dB | 11.8 dB | met |
+| Supply power at tt | at most 28 mW | 22.4 mW | | | met |
+| CMFB phase margin, worst of integrating and dumping load | at least 45 deg | 64.0 deg | 60.8 deg | 69.0 deg | met |
 | In-band IIP3 (model) | at least -15 dBm | | | | model not built |
 | Model agreement | at most 1 dB | | | | model not built |
 | Trim logic bench, reset test, slack, routing | | | | | logic not built |
 
-A negative desense is a gain rise under the blocker. At ss_cold and ff_hot the transconductor's common-mode feedback runs out of range, which is behind the misses there.
+The held code drifts from its 27 C, 1.8 V trim by +0.03 dB at tt, +0.66 dB at ss_cold and -0.61 dB at ff_hot. The same main bench from three divider start states, sampled by frame alone, gives 22.86 dB and 30.73 to 30.74 dB at tt each time.
 
-| Quantity (schematic, tt) | Figure | Run |
+| Project row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Cp/Cs at code 32 | at most 0.1 | 0.097 | 0.088 | 0.104 | missed at ff_hot |
+| Power-up settling of the gain | at most 200 ns | 410 ns | 584 ns | 210 ns | missed |
+| Trim range, codes 0 and 63 about code 32 | at least +3.5 and -3.5 dB | +4.9, -3.8 | +5.4, -3.9 | +4.4, -3.6 | met |
+| vcmi buffer phase margin | at least 45 deg | 92.1 | 95.4 | 91.6 | met |
+| Phase generator sequence errors, from .ic and from a supply ramp | 0 | 0 | 0 | 0 | met |
+
+| Quantity | Figure | Run |
 |---|---|---|
-| Cp of one output, every switch open | 169 fF | bench output_node |
-| Cs of one leg at code 32, with its gates and wiring | 2.05 pF | bench output_node |
-| Cp/Cs | 0.082 | bench output_node |
-| Gap between adjacent windows | 17.1 to 22.0 ps (8.2 to 23.3 ps over the three corners) | bench phase_timing |
-| Trim range about code 32 (codes 0 and 63) | +3.8 and -2.3 dB (ss_cold +0.3 and -1.7, ff_hot +3.1 and -1.7) | bench trim, held transient |
-| CPU time of one 250 ns main transient | 382 s (transient analysis time reported by ngspice, with seven other runs on the machine) | bench main, tt, in the CI run above |
-| Wall time of the whole CI run | 2039 s (34 minutes); the trim bench, about 34 minutes a corner, is the critical path | the CI run above, on 8 cores |
+| Cp of one output, every switch open | 183 fF at tt | bench output_node |
+| Cs of one leg at code 32 | 1.88 pF at tt | bench output_node |
+| CPU time of one 250 ns main transient | 214 s (transient analysis time reported by ngspice, tt, with seven other runs on the machine) | bench main |
+| Wall time of the whole CI run | see below | CI run |
 
 ## Commands
 
-The project needs the sign-off command `signoff`, which is installed on the design machines together with ngspice (and its shared library), the SKY130 kit under `$PDK_ROOT` and Python 3. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+The project needs the sign-off command `signoff`, which is installed on the design machines together with ngspice (and its shared library), the SKY130 kit under `$PDK_ROOT`, Magic, Netgen, KLayout and Python 3. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`. The datasheet plot needs matplotlib (`python3 -m pip install matplotlib`), which nothing in CI imports.
 
 | Command | What it does |
 |---|---|
 | `make main` | The whole circuit at typical: a 1.010 GHz tone at -30 dBm, code 32. Prints gain, image rejection and power. |
-| `bash .ci/run` | What CI runs: the unit tests of the measurement scripts, then `signoff run signoff/charge_sampler.toml` over every bench, corner and mismatch sample, then the open items. |
+| `bash .ci/run` | What CI runs (`make test`): the layouts, the unit tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` (the macro, the drawn transconductor and the drawn switch bank), then the open items. |
 
-`make corners` runs the transistor benches one at a time at the three corners, outside CI.
+Outside CI, `make corners` runs the transistor benches one at a time at the three corners, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (`tests/cases/crossings.toml`), `make mismatch` runs main with 30 mismatch samples and `make slope` runs the out-of-band IIP3 at -35 and -30 dBm. Each writes its log under `build/`, and `doc/crossings.rst` records the results.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| `doc/datasheet.rst` | Ports, operation, figures at every corner, and the first cut against the plan's budgets |
-| `doc/measurement.rst` | How the IF is sampled and fitted, and how the noise estimate is made |
-| `doc/blocks/` | One reference page for each block that needs one |
+| `doc/datasheet.rst` | Ports, operation, power-up, trim, figures at every corner, layout and the design against the plan |
+| `doc/measurement.rst` | How the IF is sampled by frame and fitted, the trim windows, the power-up settling and the noise estimate |
+| `doc/blocks/` | One reference page for each block |
+| `doc/crossings.rst` | The crossings, the 30-sample mismatch run and the IIP3 slope |
 | `doc/design_review.rst` | The review findings, their fixes and the runs that cover them |
 | `doc/failures/` | Each design failure met so far, with its cause and fix |
