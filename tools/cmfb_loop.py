@@ -287,20 +287,28 @@ def report(freqs, gains):
         print(f"ugf_{tag}_mhz = {ugf / 1e6:.2f}")
 
 
+def signoff_environment():
+    """Header, netlist, run folder and supply that signoff gives a command bench."""
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(key):
+            raise LoopError(f"{key} is not set")
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise LoopError(f"{path} not found")
+    workdir.mkdir(parents=True, exist_ok=True)
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise LoopError("SIGNOFF_VDD is not a number")
+    return header, netlist, workdir, vdd
+
+
 def main():
     try:
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-            if not os.environ.get(key):
-                raise LoopError(f"{key} is not set")
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-        for path in (header, netlist):
-            if not path.is_file():
-                raise LoopError(f"{path} not found")
-        workdir.mkdir(parents=True, exist_ok=True)
-        vdd = float(os.environ["SIGNOFF_VDD"])
-
+        header, netlist, workdir, vdd = signoff_environment()
         loop_text, loop_name, ports = insert_probe(netlist.read_text(), CELL, BREAK_NET)
         loop_file = workdir / "transconductor_loop.spice"
         loop_file.write_text(loop_text)

@@ -2,14 +2,13 @@
 """Loop gain of the vcmi buffer in the bias block, broken at its amplifier's input by a Tian probe,
 with the termination, the transconductor and the bench's input couplings as its load."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 from cmfb_loop import (LoopError, control_block, crossover, insert_probe, loop_gains,  # noqa: E402
-                       probe_lines, probe_vectors, run_ngspice)
+                       probe_lines, probe_vectors, run_ngspice, signoff_environment)
 
 CELL = "bias"
 BREAK_NET = "vcmi"
@@ -48,17 +47,7 @@ def bench_deck(header, netlist, loop_file, loop_name, vdd):
 
 def main():
     try:
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-            if not os.environ.get(key):
-                raise LoopError(f"{key} is not set")
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-        for path in (header, netlist):
-            if not path.is_file():
-                raise LoopError(f"{path} not found")
-        vdd = float(os.environ["SIGNOFF_VDD"])
-
+        header, netlist, workdir, vdd = signoff_environment()
         loop_text, loop_name = bias_loop(netlist.read_text())
         loop_file = workdir / "bias_loop.spice"
         loop_file.write_text(loop_text)
