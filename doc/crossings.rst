@@ -142,7 +142,7 @@ Mismatch
      - 30.48
      - 0.49
 
-Every sample meets the image rejection row (25 dB) and the untrimmed gain row (20 dB). CI runs the first six of the same seeds. The gain spread is trimmed out with the process, since the code is found on each part.
+Every sample meets the image rejection row (25 dB) and the untrimmed gain row (20 dB). CI runs six samples. The gain spread is trimmed out with the process, since the code is found on each part.
 
 Slope of the out-of-band IIP3
 -----------------------------
