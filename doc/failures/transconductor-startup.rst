@@ -15,3 +15,8 @@ Fix
 ---
 
 The gate resistors went to 5 kohm, the gpb replica to 200 uA, the controller's zero to about 20 MHz (4 pF), and xclp holds ctl about 0.3 V above ground. startup_ns is now 353 ns at tt, 486 ns at ss_cold and 160 ns at ff_hot. It is still set by the gate recovery, and the plan's few tens of ns is not met.
+
+Later attempts
+--------------
+
+With the block drawn and simulated extracted, bench startup (supply ramp, no initial conditions) gives a gain settled 410 ns after the ramp at tt, 584 ns at ss_cold and 210 ns at ff_hot, against the project's 200 ns. Gate resistors of 1 kohm in place of 5 kohm brought bench bias_startup to 312 ns at ss_cold, but the noise figure at ff_hot rose from 11.8 to 12.1 dB, past the specification's 12 dB, so the resistors stayed at 5 kohm. The row stays in ``signoff/pending`` with these figures. A recovery path that conducts only while a gate is displaced far from its bias (and is silent in operation) is the next direction; it has not been tried.
