@@ -14,4 +14,4 @@ Cp is about 171 fF at ff_hot, and most of it (about 110 fF at 100 MHz) is the tr
 Fix
 ---
 
-Not fixed. Narrower output devices lower Cp but raise the noise figure at ff_hot, which is the corner with the least noise margin (11.8 dB against 12 dB). The specification's rows that Cp acts on (untrimmed gain, image rejection and conversion gain) are met at every corner, so the row stays in ``signoff/pending`` with its figures.
+Not fixed, and no resize has been tried. Narrower output devices would lower Cp, but the folding sources are sized for their noise share, and ff_hot is the corner with the least noise margin (11.8 dB against 12 dB). The specification's rows that Cp acts on (untrimmed gain, image rejection and conversion gain) are met at every corner, so the row stays in ``signoff/pending`` with its figures.
