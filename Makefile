@@ -63,7 +63,7 @@ clean:
 .PHONY: layout-switch_bank
 layout-switch_bank: build/layout/switch_bank.gds
 
-build/layout/switch_bank.gds: layout/switch_bank.tcl
+build/layout/switch_bank.gds: layout/switch_bank.tcl layout/geometry.tcl
 	rm -f $@
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_bank.tcl < /dev/null > build/layout/switch_bank.log 2>&1
@@ -73,7 +73,7 @@ build/layout/switch_bank.gds: layout/switch_bank.tcl
 .PHONY: layout-transconductor
 layout-transconductor: build/layout/transconductor.gds
 
-build/layout/transconductor.gds: layout/transconductor.tcl
+build/layout/transconductor.gds: layout/transconductor.tcl layout/geometry.tcl
 	rm -f $@
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/transconductor.tcl < /dev/null > build/layout/transconductor.log 2>&1

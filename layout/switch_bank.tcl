@@ -6,18 +6,7 @@ drc off
 snap internal
 load switch_bank
 
-# geometry in um, with x mirrored when side is -1
-proc um {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2 {side 1}} {
-    set xa [expr {$side * $x1}]
-    set xb [expr {$side * $x2}]
-    box values [um [expr {min($xa, $xb)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($xa, $xb)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source layout/geometry.tcl
 
 proc square {layer x y half {side 1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $side
@@ -51,16 +40,6 @@ proc stack34 {x y {side 1}} {
     rect m3 [expr {$x - 0.17}] [expr {$y - 0.19}] [expr {$x + 0.17}] [expr {$y + 0.19}] $side
     square m4 $x $y 0.2 $side
     square via3 $x $y 0.16 $side
-}
-
-proc vertical {layer x y1 y2 half {side 1}} {
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $side
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # one kit device, centred on (x, y); h mirrors it left to right

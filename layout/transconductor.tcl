@@ -6,18 +6,7 @@ drc off
 snap internal
 load transconductor
 
-# geometry in um; side -1 mirrors x about the axis
-proc um {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2 {side 1}} {
-    set xa [expr {$side * $x1}]
-    set xb [expr {$side * $x2}]
-    box values [um [expr {min($xa, $xb)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($xa, $xb)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source layout/geometry.tcl
 
 # centres of cuts on a 10 nm grid, so that their edges stay on the 5 nm grid
 proc on_grid {value} {
@@ -28,10 +17,6 @@ proc square {layer x y half {side 1}} {
     set x [on_grid $x]
     set y [on_grid $y]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] $side
-}
-
-proc vertical {layer x y1 y2 half {side 1}} {
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $side
 }
 
 proc horizontal {layer y x1 x2 half {side 1}} {
@@ -95,12 +80,6 @@ proc trunk {x y1 y2 {side 1}} {
 
 proc bus {y x1 x2 {half 0.2} {side 1}} {
     rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] $side
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # one kit device; orient h mirrors it left to right about its own centre
