@@ -59,22 +59,13 @@ test: generated layouts unit
 clean:
 	rm -rf build
 
-# drawn switch bank, from the kit's device generators
-.PHONY: layout-switch_bank
+# drawn blocks, each from its own Magic script on the kit's device generators
+.PHONY: layout-switch_bank layout-transconductor
 layout-switch_bank: build/layout/switch_bank.gds
-
-build/layout/switch_bank.gds: layout/switch_bank.tcl layout/geometry.tcl
-	rm -f $@
-	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/switch_bank.tcl < /dev/null > build/layout/switch_bank.log 2>&1
-	test -s $@
-
-# drawn transconductor, from the kit's device generators
-.PHONY: layout-transconductor
 layout-transconductor: build/layout/transconductor.gds
 
-build/layout/transconductor.gds: layout/transconductor.tcl layout/geometry.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	rm -f $@
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/transconductor.tcl < /dev/null > build/layout/transconductor.log 2>&1
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
