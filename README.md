@@ -16,7 +16,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `spice/`,
 
 ## Results
 
-Figures of the bench runs of revision 8e0f1f2 at the three corners (`signoff sim` of every top-level bench, transconductor and switch bank extracted, the other blocks schematic). The CI run of that revision (below) reran them with the same netlists and seeds. Its verdict is SIGNOFF OPEN: every failing row is listed in `signoff/pending`.
+Figures of the bench runs at the three corners (`signoff sim` of every top-level bench, transconductor and switch bank extracted, the other blocks schematic) on the circuits, benches and layouts of revision ec29ba0. Later revisions changed documents, the reading of the loop benches and the build, not a netlist or a bench deck. CI reruns every row on each landing with the same netlists and seeds; its verdict is SIGNOFF OPEN, because every failing row is listed in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -44,12 +44,14 @@ The held code drifts from its 27 C, 1.8 V trim by +0.03 dB at tt, +0.66 dB at ss
 | vcmi buffer phase margin | at least 45 deg | 92.1 | 95.4 | 91.6 | met |
 | Phase generator sequence errors, from .ic and from a supply ramp | 0 | 0 | 0 | 0 | met |
 
+Outside CI (`doc/crossings.rst`, transconductor and switch bank extracted): 30 mismatch samples of main at tt (`make mismatch`) give an untrimmed gain of 21.07 to 23.12 dB (standard deviation 0.39 dB) and an image rejection of 29.47 to 31.56 dB (0.49 dB), all within their rows; CI runs six samples. At the crossings (`make crossings`) every block works, but the slow, hot, low-supply crossing reads 19.8 dB untrimmed with Gm 18.9 mS, Gm is 19.5 mS at ff, 85 C, 1.7 V, Cp/Cs exceeds 0.1 at three crossings, and the termination reads 41.8 and 58.1 ohm at the fast-cold and slow-hot crossings; each case is listed in `signoff/pending`. The out-of-band IIP3 reads -9.6 dBm with -35 dBm tones against -8.8 dBm with -30 dBm tones at tt (`make slope`).
+
 | Quantity | Figure | Run |
 |---|---|---|
 | Cp of one output, every switch open | 183 fF at tt | bench output_node |
 | Cs of one leg at code 32 | 1.88 pF at tt | bench output_node |
 | CPU time of one 250 ns main transient | 214 s (transient analysis time reported by ngspice, tt, with seven other runs on the machine) | bench main |
-| Wall time of the whole CI run | see below | CI run |
+| Wall time of the whole CI run | 2489 s on 8 cores | CI of the landing of revision b9aaadb |
 
 ## Commands
 
