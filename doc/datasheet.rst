@@ -253,4 +253,4 @@ Against the plan
 Open items
 ----------
 
-Every open item is listed in ``signoff/pending`` with its figure. Cp/Cs exceeds 0.1 at ff_hot, and the power-up settling misses the project's 200 ns. The real-number model, the SAR trim logic and its flow, the tester procedure and the model and logic faults are not built yet.
+Every open item is listed in ``signoff/pending`` with its figure. Cp/Cs exceeds 0.1 at ff_hot, the power-up settling misses the project's 200 ns, and the termination, which has no trim, leaves the project's 45 to 55 ohm at ss_cold (55.3 ohm) and ff_hot (44.0 ohm) with the res_high_po corner. The real-number model, the SAR trim logic and its flow, the tester procedure and the model and logic faults are not built yet.

@@ -40,6 +40,7 @@ The held code drifts from its 27 C, 1.8 V trim by +0.03 dB at tt, +0.66 dB at ss
 |---|---|---|---|---|---|
 | Cp/Cs at code 32 | at most 0.1 | 0.097 | 0.088 | 0.104 | missed at ff_hot |
 | Power-up settling of the gain | at most 200 ns | 410 ns | 584 ns | 210 ns | missed |
+| Termination, input resistance of one side | 47.5 to 52.5 ohm at tt, 45 to 55 ohm at every corner | 49.9 ohm | 55.3 ohm | 44.0 ohm | missed at ss_cold and ff_hot |
 | Trim range, codes 0 and 63 about code 32 | at least +3.5 and -3.5 dB | +4.9, -3.8 | +5.4, -3.9 | +4.4, -3.6 | met |
 | vcmi buffer phase margin | at least 45 deg | 92.1 | 95.4 | 91.6 | met |
 | Phase generator sequence errors, from .ic and from a supply ramp | 0 | 0 | 0 | 0 | met |
