@@ -25,7 +25,7 @@ corners: generated layouts
 
 # each block's shortest bench at the crossings of the specification's ranges, outside ci
 CROSSINGS := ff_hot_low ss_hot_low ff_cold_high ss_passives_low ff_passives_high
-CROSSING_BENCHES := termination_check transconductor_ac cmfb vcmi_loop bias_startup phase_timing phase_startup output_node main
+CROSSING_BENCHES := termination_check input_match transconductor_ac cmfb vcmi_loop bias_startup phase_timing phase_startup output_node main
 crossings: generated layouts
 	for corner in $(CROSSINGS); do \
 	  $(SIGNOFF) sim tests/cases/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 $(JOBS) \

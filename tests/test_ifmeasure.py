@@ -36,37 +36,39 @@ def ramp(x):
     return min(1.0, max(0.0, x))
 
 
-def pins(value, t):
+def pins(value, t, period=FRAME):
     """Held IF pins: settle during the read (slots 10, 11), kicked by the reset (slots 13, 14)."""
-    frame = math.floor((t - FIRST_FRAME) / FRAME)
-    start = FIRST_FRAME + frame * FRAME
+    slot = period / 16
+    frame = math.floor((t - FIRST_FRAME) / period)
+    start = FIRST_FRAME + frame * period
     position = t - start
-    held_before, read_now = value(start), value(start + FRAME)
-    if position < 10 * SLOT:
+    held_before, read_now = value(start), value(start + period)
+    if position < 10 * slot:
         return held_before
-    if position < 12 * SLOT:
-        return read_now + (held_before - read_now) * math.exp(-(position - 10 * SLOT) / TAU_READ)
-    kick = min(ramp((position - 13.2 * SLOT) / 0.2 / SLOT), ramp((14.8 * SLOT - position) / 0.2 / SLOT))
+    if position < 12 * slot:
+        return read_now + (held_before - read_now) * math.exp(-(position - 10 * slot) / TAU_READ)
+    kick = min(ramp((position - 13.2 * slot) / 0.2 / slot), ramp((14.8 * slot - position) / 0.2 / slot))
     return read_now * (1 - RESET_KICK * kick)
 
 
-def frame_pulse(t):
+def frame_pulse(t, period=FRAME):
     """The frame port: high in slots 0 to 7, rising at the end of slot 15."""
-    position = (t - FIRST_FRAME + SLOT) % FRAME - SLOT
+    slot = period / 16
+    position = (t - FIRST_FRAME + slot) % period - slot
     edge = 30e-12
     rise = ramp((position + edge / 2) / edge)
-    fall = ramp((8 * SLOT + edge / 2 - position) / edge)
+    fall = ramp((8 * slot + edge / 2 - position) / edge)
     return VDD * min(rise, fall)
 
 
 def write_record(path, value, stop=420e-9, seed=3, invert_frame=False, negate_q=False,
-                 header="time ifi ifq frame", frame=None):
+                 header="time ifi ifq frame", frame=None, period=FRAME):
     generator = random.Random(seed)
     lines = [" " + header]
     t = 0.0
     while t <= stop:
-        z = pins(value, t)
-        pulse = frame_pulse(t) if frame is None else frame(t)
+        z = pins(value, t, period)
+        pulse = frame_pulse(t, period) if frame is None else frame(t)
         if invert_frame:
             pulse = VDD - pulse
         q = -z.imag if negate_q else z.imag
@@ -167,6 +169,115 @@ class ToneTest(RecordTest):
         times, values = ifmeasure.window(*ifmeasure.samples(self.path), 100e-9, 187e-9)
         plain = abs(sum(z * cmath.exp(-2j * math.pi * IF * t) for t, z in zip(times, values))) / len(values)
         self.assertGreater(abs(20 * math.log10(plain / amplitude(self.dbm)) - self.gain_db), 0.2)
+
+
+class BandTest(RecordTest):
+    """LO at 0.5 GHz from a 1 GHz clock: 8 ns frames, 125 MS/s, the tone at 0.510 GHz."""
+    period = 8e-9
+    lo = 0.5e9
+    rate = 125e6
+    gain_db = 28.0
+    rejection_db = 27.0
+    dbm = -30.0
+
+    def wanted(self, scale=1.0, image_phase=1.1):
+        return combine(tone(self.gain_db + 20 * math.log10(scale), self.dbm, IF, 0.3),
+                       tone(self.gain_db - self.rejection_db, self.dbm, -IF, image_phase),
+                       offset(4e-3, -3e-3))
+
+    def measure(self, value, start=100e-9, stop=300e-9, *options):
+        write_record(self.path, value, stop=420e-9, period=self.period)
+        return run("tone", self.path, "--window", start, stop, "--dbm", self.dbm, *options)
+
+    def band(self, value, start=100e-9, stop=300e-9):
+        return self.measure(value, start, stop, "--lo", self.lo, "--rate", self.rate, "--min-samples", 25)
+
+    def test_known_answer(self):
+        code, figures, _ = self.band(self.wanted())
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["gain_db"], self.gain_db, delta=0.05)
+        self.assertAlmostEqual(figures["image_rejection_db"], self.rejection_db, delta=0.05)
+
+    def test_window_holds_25_samples(self):
+        write_record(self.path, self.wanted(), period=self.period)
+        times, _ = ifmeasure.window(*ifmeasure.samples(self.path, self.rate), 100e-9, 300e-9, self.rate)
+        self.assertEqual(len(times), 25)
+        for t in times:
+            self.assertAlmostEqual(((t - FIRST_FRAME + self.period / 2) % self.period) - self.period / 2, 0.0,
+                                   delta=2e-12)
+
+    def test_factor_of_two(self):
+        code, figures, _ = self.band(self.wanted(scale=2.0))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["gain_db"], self.gain_db + 6.02, delta=0.05)
+
+    def test_default_rate_fails(self):
+        # 8 ns frames read on the 4 ns grid of 250 MS/s miss every other sample
+        code, figures, _ = self.measure(self.wanted())
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+    def test_rate_of_zero_fails(self):
+        code, figures, _ = self.measure(self.wanted(), 100e-9, 300e-9, "--rate", 0)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+    def test_twelve_samples_refused(self):
+        code, figures, _ = self.band(self.wanted(), 100e-9, 196e-9)
+        self.assertNotEqual(code, 0)
+        self.assertEqual(figures, {})
+
+    def band_samples(self, value):
+        write_record(self.path, value, stop=320e-9, period=self.period)
+        return ifmeasure.samples(self.path, self.rate)
+
+    def dft_rejection(self, times, values, count):
+        chosen = ifmeasure.window(times, values, 100e-9, 100e-9 + count * self.period, self.rate)
+        bins = {f: abs(sum(z * cmath.exp(-2j * math.pi * f * t) for t, z in zip(*chosen))) for f in (IF, -IF)}
+        return 20 * math.log10(bins[IF] / bins[-IF])
+
+    def test_twelve_sample_dft_leaks(self):
+        # over 12 samples (1.2 IF periods) a plain DFT puts the wanted tone into the image bin at
+        # -27.3 dB, so a 30.5 dB image reads 22.7 to 37.6 dB with the phase of the leak; over
+        # 25 samples the bins are orthogonal and the DFT equals the fit
+        image_db = 30.5
+        image = 10 ** (-image_db / 20)
+        leak = abs(math.sin(math.pi * 2 * IF * 12 / self.rate) / (12 * math.sin(math.pi * 2 * IF / self.rate)))
+        self.assertAlmostEqual(20 * math.log10(leak), -27.3, delta=0.05)
+
+        readings = {12: [], 25: []}
+        fitted = []
+        for phase in [2 * math.pi * step / 12 for step in range(12)]:
+            times, values = self.band_samples(combine(tone(self.gain_db, self.dbm, IF, 0.3),
+                                                      tone(self.gain_db - image_db, self.dbm, -IF, phase)))
+            for count in readings:
+                readings[count].append(self.dft_rejection(times, values, count))
+            fitted.append(ifmeasure.tone(times, values, 100e-9, 196e-9, self.dbm, (), self.lo, self.rate)[1])
+
+        self.assertAlmostEqual(min(readings[12]), -20 * math.log10(image + leak), delta=0.3)
+        self.assertAlmostEqual(max(readings[12]), -20 * math.log10(abs(image - leak)), delta=0.6)
+        for reading in readings[25]:
+            self.assertAlmostEqual(reading, image_db, delta=0.05)
+        # the fit solves both sidebands together, so it reads the image right over 12 samples too
+        for rejection in fitted:
+            self.assertAlmostEqual(rejection, image_db, delta=0.05)
+
+    def test_third_harmonic_product(self):
+        # the third harmonic of 0.510 GHz meets the sampler's response at 3 LO and lands on -30 MHz,
+        # outside the fitted bins. 25 samples are orthogonal to it and 12 are not
+        image_db = 30.5
+        readings = {12: [], 25: []}
+        for phase in [2 * math.pi * step / 8 for step in range(8)]:
+            times, values = self.band_samples(combine(tone(self.gain_db, self.dbm, IF, 0.3),
+                                                      tone(self.gain_db - image_db, self.dbm, -IF, 1.1),
+                                                      tone(self.gain_db - 35, self.dbm, -3 * IF, phase)))
+            for count in readings:
+                stop = 100e-9 + count * self.period
+                readings[count].append(ifmeasure.tone(times, values, 100e-9, stop, self.dbm, (), self.lo,
+                                                      self.rate)[1])
+        for rejection in readings[25]:
+            self.assertAlmostEqual(rejection, image_db, delta=0.02)
+        self.assertGreater(max(readings[12]) - min(readings[12]), 0.3)
 
 
 class IntermodulationTest(RecordTest):

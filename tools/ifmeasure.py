@@ -9,7 +9,7 @@ import sys
 LO_HZ = 1.0e9
 RATE_HZ = 250.0e6
 FRAME_S = 1.0 / RATE_HZ
-GRID_TOLERANCE_S = FRAME_S / 16.0
+GRID_TOLERANCE_FRAMES = 1.0 / 16.0
 SOURCE_OHMS = 100.0
 MIN_SAMPLES = 10
 
@@ -21,18 +21,18 @@ class MeasureError(Exception):
     pass
 
 
-def alias(rf_hz):
+def alias(rf_hz, lo_hz=LO_HZ, rate_hz=RATE_HZ):
     """IF frequency of z at which an RF frequency appears, in [-rate/2, rate/2)."""
-    shifted = (rf_hz - LO_HZ + RATE_HZ / 2.0) % RATE_HZ - RATE_HZ / 2.0
+    shifted = (rf_hz - lo_hz + rate_hz / 2.0) % rate_hz - rate_hz / 2.0
     return float(round(shifted))
 
 
-def if_frequencies(rf_tones=()):
+def if_frequencies(rf_tones=(), lo_hz=LO_HZ, rate_hz=RATE_HZ):
     """DC, the wanted bin and its image, then each tone and its image, without repeats."""
     frequencies = [0.0, WANTED_IF_HZ, IMAGE_IF_HZ]
     for tone in rf_tones:
         for rf in (tone, -tone):
-            frequency = alias(rf)
+            frequency = alias(rf, lo_hz, rate_hz)
             if frequency not in frequencies:
                 frequencies.append(frequency)
     return frequencies
@@ -125,27 +125,39 @@ def interpolate(times, values, instant):
     return values[index - 1] + fraction * (values[index] - values[index - 1])
 
 
-def nominal_times(instants):
-    """Snap the sample instants onto the 4 ns output grid.
+def frame_length(rate_hz):
+    if not (math.isfinite(rate_hz) and rate_hz > 0.0):
+        raise MeasureError(f"an output rate of {rate_hz} Hz has no frame")
+    return 1.0 / rate_hz
+
+
+def grid_name(frame_s):
+    return f"{frame_s * 1e9:g} ns grid"
+
+
+def nominal_times(instants, rate_hz=RATE_HZ):
+    """Snap the sample instants onto the output grid (4 ns at 250 MS/s).
 
     An instant off the grid (a start-up glitch of frame) keeps its own time, so a window
     that holds it fails while windows away from it can still be measured.
     """
+    frame_s = frame_length(rate_hz)
+    tolerance = GRID_TOLERANCE_FRAMES * frame_s
     first = instants[0]
-    phases = sorted((instant - first + FRAME_S / 2.0) % FRAME_S - FRAME_S / 2.0 for instant in instants)
+    phases = sorted((instant - first + frame_s / 2.0) % frame_s - frame_s / 2.0 for instant in instants)
     reference = first + phases[len(phases) // 2]
 
-    frames = [round((instant - reference) / FRAME_S) for instant in instants]
-    errors = [instant - reference - frame * FRAME_S for instant, frame in zip(instants, frames)]
-    on_grid = [abs(error) <= GRID_TOLERANCE_S for error in errors]
+    frames = [round((instant - reference) / frame_s) for instant in instants]
+    errors = [instant - reference - frame * frame_s for instant, frame in zip(instants, frames)]
+    on_grid = [abs(error) <= tolerance for error in errors]
     if not any(on_grid):
-        raise MeasureError("no frame edge lies on a 4 ns grid")
+        raise MeasureError(f"no frame edge lies on a {grid_name(frame_s)}")
     reference += sum(error for error, good in zip(errors, on_grid) if good) / sum(on_grid)
-    return [reference + frame * FRAME_S if good else instant
+    return [reference + frame * frame_s if good else instant
             for instant, frame, good in zip(instants, frames, on_grid)]
 
 
-def samples(path):
+def samples(path, rate_hz=RATE_HZ):
     """Nominal sample times and complex IF samples z = I + jQ of one wrdata file."""
     columns = read_columns(path, ["time", "ifi", "ifq", "frame"])
     times = columns["time"]
@@ -155,20 +167,22 @@ def samples(path):
     instants = rising_edges(times, columns["frame"])
     values = [complex(interpolate(times, columns["ifi"], instant),
                       interpolate(times, columns["ifq"], instant)) for instant in instants]
-    return nominal_times(instants), values
+    return nominal_times(instants, rate_hz), values
 
 
-def window(times, values, start, stop):
+def window(times, values, start, stop, rate_hz=RATE_HZ, min_samples=MIN_SAMPLES):
     """Samples whose nominal time lies in [start, stop), with none missing."""
+    frame_s = frame_length(rate_hz)
     chosen = [(t, z) for t, z in zip(times, values) if start <= t < stop]
-    if len(chosen) < MIN_SAMPLES:
+    if len(chosen) < min_samples:
         raise MeasureError(f"window {start:.4e} to {stop:.4e} s holds {len(chosen)} samples, "
-                           f"fewer than {MIN_SAMPLES}")
+                           f"fewer than {min_samples}")
     chosen_times = [t for t, _ in chosen]
     gaps = [later - earlier for earlier, later in zip(chosen_times, chosen_times[1:])]
-    if any(abs(gap - FRAME_S) > GRID_TOLERANCE_S for gap in gaps):
-        raise MeasureError(f"window {start:.4e} to {stop:.4e} s misses a sample or holds one off the 4 ns grid")
-    if chosen_times[0] - FRAME_S >= start or chosen_times[-1] + FRAME_S < stop:
+    if any(abs(gap - frame_s) > GRID_TOLERANCE_FRAMES * frame_s for gap in gaps):
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s misses a sample or holds one off the "
+                           f"{grid_name(frame_s)}")
+    if chosen_times[0] - frame_s >= start or chosen_times[-1] + frame_s < stop:
         raise MeasureError(f"window {start:.4e} to {stop:.4e} s reaches beyond the samples")
     return chosen_times, [z for _, z in chosen]
 
@@ -228,10 +242,11 @@ def decibels(ratio):
     return 20.0 * math.log10(ratio)
 
 
-def tone(times, values, start, stop, dbm, rf_tones=()):
-    """Linear gain and image rejection (dB) of the 1.010 GHz tone in one window."""
-    chosen_times, chosen_values = window(times, values, start, stop)
-    amplitudes = fit(chosen_times, chosen_values, if_frequencies(rf_tones))
+def tone(times, values, start, stop, dbm, rf_tones=(), lo_hz=LO_HZ, rate_hz=RATE_HZ,
+         min_samples=MIN_SAMPLES):
+    """Linear gain and image rejection (dB) of the tone at LO + 10 MHz in one window."""
+    chosen_times, chosen_values = window(times, values, start, stop, rate_hz, min_samples)
+    amplitudes = fit(chosen_times, chosen_values, if_frequencies(rf_tones, lo_hz, rate_hz))
     wanted = abs(amplitudes[WANTED_IF_HZ])
     image = abs(amplitudes[IMAGE_IF_HZ])
     if image == 0.0:
@@ -239,17 +254,18 @@ def tone(times, values, start, stop, dbm, rf_tones=()):
     return finite("gain", wanted / amplitude_from_dbm(dbm)), decibels(wanted / image)
 
 
-def intermodulation(times, values, start, stop, dbm, f1, f2, gain):
+def intermodulation(times, values, start, stop, dbm, f1, f2, gain, lo_hz=LO_HZ, rate_hz=RATE_HZ,
+                    min_samples=MIN_SAMPLES):
     """Input-referred IM3 at 2 f1 - f2 relative to one tone (dBc), and IIP3 (dBm)."""
-    im3_hz = alias(2 * f1 - f2)
+    im3_hz = alias(2 * f1 - f2, lo_hz, rate_hz)
     others = [f1, f2] + third_order_products(f1, f2)[1:]
-    if im3_hz == 0.0 or any(alias(sign * rf) == im3_hz for rf in others for sign in (1, -1)):
+    if im3_hz == 0.0 or any(alias(sign * rf, lo_hz, rate_hz) == im3_hz for rf in others for sign in (1, -1)):
         raise MeasureError("the IM3 product shares its IF bin with DC, a tone or another product")
-    frequencies = if_frequencies(others)
+    frequencies = if_frequencies(others, lo_hz, rate_hz)
     if im3_hz not in frequencies:
         frequencies.append(im3_hz)
 
-    chosen_times, chosen_values = window(times, values, start, stop)
+    chosen_times, chosen_values = window(times, values, start, stop, rate_hz, min_samples)
     amplitudes = fit(chosen_times, chosen_values, frequencies)
     im3_input = abs(amplitudes[im3_hz]) / gain
     if im3_input <= 0.0:
@@ -258,19 +274,21 @@ def intermodulation(times, values, start, stop, dbm, f1, f2, gain):
     return finite("im3_dbc", im3_dbc), finite("iip3_dbm", dbm - im3_dbc / 2.0)
 
 
-def settling(times, values, dbm, span, tolerance_db, settled_windows):
+def settling(times, values, dbm, span, tolerance_db, settled_windows, rate_hz=RATE_HZ):
     """Start of the first sliding window from which every later window's gain lies within tolerance of the last.
 
     Windows of length span start on each sample in turn. One that cannot be measured (a sample
     missing or off the grid while frame starts up) counts as unsettled. Returns the start time,
     and the gain (linear) and image rejection of the last window.
     """
+    frame_s = frame_length(rate_hz)
     gains, starts = [], []
     for start in times:
-        if start + span > times[-1] + FRAME_S / 2:
+        if start + span > times[-1] + frame_s / 2:
             break
         try:
-            gain, rejection = tone(times, values, start - FRAME_S / 2, start - FRAME_S / 2 + span, dbm)
+            gain, rejection = tone(times, values, start - frame_s / 2, start - frame_s / 2 + span, dbm,
+                                   rate_hz=rate_hz)
             gains.append(decibels(gain))
         except MeasureError:
             gains.append(None)
@@ -297,31 +315,37 @@ def print_figures(figures):
 
 
 def run_tone(arguments):
-    times, values = samples(arguments.file)
-    gain, rejection = tone(times, values, *arguments.window, arguments.dbm)
+    times, values = samples(arguments.file, arguments.rate)
+    gain, rejection = tone(times, values, *arguments.window, arguments.dbm, (), arguments.lo, arguments.rate,
+                           arguments.min_samples)
     print_figures([("gain_db", decibels(gain)), ("image_rejection_db", rejection)])
 
 
 def run_iip3(arguments):
-    times, values = samples(arguments.file)
-    gain, _ = tone(times, values, *arguments.tone_window, arguments.tone_dbm)
+    times, values = samples(arguments.file, arguments.rate)
+    gain, _ = tone(times, values, *arguments.tone_window, arguments.tone_dbm, (), arguments.lo, arguments.rate,
+                   arguments.min_samples)
     im3_dbc, iip3_dbm = intermodulation(times, values, *arguments.pair_window, arguments.pair_dbm,
-                                        *arguments.pair_freqs, gain)
+                                        *arguments.pair_freqs, gain, arguments.lo, arguments.rate,
+                                        arguments.min_samples)
     print_figures([("gain_db", decibels(gain)), ("im3_dbc", im3_dbc), ("iip3_dbm", iip3_dbm)])
 
 
 def run_desense(arguments):
-    times, values = samples(arguments.file)
-    clean, _ = tone(times, values, *arguments.clean_window, arguments.dbm)
-    blocked, _ = tone(times, values, *arguments.blocked_window, arguments.dbm, [arguments.blocker_freq])
+    times, values = samples(arguments.file, arguments.rate)
+    clean, _ = tone(times, values, *arguments.clean_window, arguments.dbm, (), arguments.lo, arguments.rate,
+                    arguments.min_samples)
+    blocked, _ = tone(times, values, *arguments.blocked_window, arguments.dbm, [arguments.blocker_freq],
+                      arguments.lo, arguments.rate, arguments.min_samples)
     gain_db, blocked_db = decibels(clean), decibels(blocked)
     print_figures([("gain_db", gain_db), ("blocked_gain_db", blocked_db), ("desense_db", gain_db - blocked_db)])
 
 
 def run_startup(arguments):
-    times, values = samples(arguments.file)
-    start, gain, rejection = settling(times, values, arguments.dbm, arguments.span, arguments.tolerance,
-                                      arguments.settled_windows)
+    times, values = samples(arguments.file, arguments.rate)
+    span = 12 * frame_length(arguments.rate) if arguments.span is None else arguments.span
+    start, gain, rejection = settling(times, values, arguments.dbm, span, arguments.tolerance,
+                                      arguments.settled_windows, arguments.rate)
     print_figures([("startup_ns", start * 1e9), ("gain_db", decibels(gain)), ("image_rejection_db", rejection)])
 
 
@@ -329,13 +353,21 @@ def parser():
     top = argparse.ArgumentParser(description="IF gain, image rejection, IIP3 and desense from a wrdata file")
     commands = top.add_subparsers(dest="command", required=True)
 
-    single = commands.add_parser("tone", help="gain and image rejection of the 1.010 GHz tone")
+    # the band runs the lo at 0.5 ghz and 125 ms/s from a 1 ghz clock
+    plan = argparse.ArgumentParser(add_help=False)
+    plan.add_argument("--lo", type=float, default=LO_HZ, help="LO frequency (Hz)")
+    plan.add_argument("--rate", type=float, default=RATE_HZ, help="output rate, one sample per frame (Hz)")
+    plan.add_argument("--min-samples", type=int, default=MIN_SAMPLES, help="fewest samples in a window")
+
+    single = commands.add_parser("tone", parents=[plan],
+                                 help="gain and image rejection of the tone at LO + 10 MHz")
     single.add_argument("file")
     single.add_argument("--window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
     single.add_argument("--dbm", type=float, required=True)
     single.set_defaults(run=run_tone)
 
-    pair = commands.add_parser("iip3", help="gain from a tone window, then IM3 and IIP3 from a two-tone window")
+    pair = commands.add_parser("iip3", parents=[plan],
+                               help="gain from a tone window, then IM3 and IIP3 from a two-tone window")
     pair.add_argument("file")
     pair.add_argument("--tone-window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
     pair.add_argument("--tone-dbm", type=float, required=True)
@@ -344,7 +376,8 @@ def parser():
     pair.add_argument("--pair-freqs", nargs=2, type=float, required=True, metavar=("F1", "F2"))
     pair.set_defaults(run=run_iip3)
 
-    blocker = commands.add_parser("desense", help="gain drop of the 1.010 GHz tone under a blocker")
+    blocker = commands.add_parser("desense", parents=[plan],
+                                  help="gain drop of the wanted tone under a blocker")
     blocker.add_argument("file")
     blocker.add_argument("--clean-window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
     blocker.add_argument("--blocked-window", nargs=2, type=float, required=True, metavar=("T2", "T3"))
@@ -352,10 +385,11 @@ def parser():
     blocker.add_argument("--blocker-freq", type=float, required=True)
     blocker.set_defaults(run=run_desense)
 
-    startup = commands.add_parser("startup", help="time until the gain of the 1.010 GHz tone has settled")
+    startup = commands.add_parser("startup", parents=[plan],
+                                  help="time until the gain of the wanted tone has settled")
     startup.add_argument("file")
     startup.add_argument("--dbm", type=float, required=True)
-    startup.add_argument("--span", type=float, default=12 * FRAME_S, help="window length (s)")
+    startup.add_argument("--span", type=float, default=None, help="window length (s), 12 frames if not given")
     startup.add_argument("--tolerance", type=float, default=0.2, help="dB about the last window")
     startup.add_argument("--settled-windows", type=int, default=25, help="windows that must agree at the end")
     startup.set_defaults(run=run_startup)
