@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 JOBS ?=
 
-.PHONY: all main corners crossings mismatch slope unit generated layouts test clean logic flow model-params model-curves
+.PHONY: all main corners crossings mismatch settled unit generated layouts test clean logic flow model-params model-curves
 
 all: generated
 
@@ -35,10 +35,13 @@ crossings: generated layouts
 mismatch: generated layouts
 	$(SIGNOFF) sim $(CONFIG) main --corner tt --samples 30 $(JOBS) --out build/signoff/mismatch 2>&1 | tee build/mismatch.log
 
-# out-of-band iip3 at two pair levels, for the 3:1 slope, outside ci
-slope: generated layouts
-	for level in -35 -30; do \
-	  $(SIGNOFF) sim -D pair_dbm=$$level $(CONFIG) oob_iip3 --corner tt --out build/signoff/slope$$level; done 2>&1 | tee build/slope.log
+# every measurement window against the same window 300 ns later, at the corners and the crossings, outside ci
+SETTLED_CORNERS := tt ss_cold ff_hot $(CROSSINGS)
+SETTLED_BENCHES := main_settled trim_settled oob_iip3_settled blocker_settled
+settled: generated layouts
+	for corner in $(SETTLED_CORNERS); do \
+	  $(SIGNOFF) sim tests/cases/settled.toml $(SETTLED_BENCHES) --corner $$corner --samples 0 $(JOBS) \
+	    --out build/signoff/settled.$$corner; done 2>&1 | tee build/settled.log
 
 unit:
 	$(PYTHON) tools/run_unit_tests.py

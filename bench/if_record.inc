@@ -1,5 +1,5 @@
-* 250 ns of the if pins and frame into if.txt, and the supply power over the last 100 ns
-.tran 2p 250n 0 10p
+* the if pins and frame into if.txt until record_stop, and the supply power over 150 to 250 ns
+.tran 2p {record_stop} 0 10p
 
 .control
 set num_threads=1

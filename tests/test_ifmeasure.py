@@ -171,6 +171,36 @@ class ToneTest(RecordTest):
         self.assertGreater(abs(20 * math.log10(plain / amplitude(self.dbm)) - self.gain_db), 0.2)
 
 
+class LaterTest(RecordTest):
+    dbm = -40.0
+
+    def measure(self, value):
+        write_record(self.path, value)
+        code, figures, _ = run("tone", self.path, "--window", 100e-9, 200e-9, "--dbm", self.dbm, "--later", 200e-9)
+        self.assertEqual(code, 0)
+        return figures
+
+    def test_drift_between_windows(self):
+        # the gain falls by 0.3 dB between the two windows and the image grows by 2 dB
+        def value(t):
+            late = t >= 250e-9
+            return (tone(24.0 - 0.3 * late, self.dbm, IF)(t)
+                    + tone(24.0 - 30.0 + 2.0 * late, self.dbm, -IF, 0.7)(t))
+        figures = self.measure(value)
+        self.assertAlmostEqual(figures["gain_db"], 24.0, delta=0.05)
+        self.assertAlmostEqual(figures["gain_later_delta_db"], -0.3, delta=0.02)
+        self.assertAlmostEqual(figures["image_rejection_later_delta_db"], -2.3, delta=0.1)
+
+    def test_settled_record(self):
+        figures = self.measure(combine(tone(24.0, self.dbm, IF), tone(-6.0, self.dbm, -IF)))
+        self.assertAlmostEqual(figures["gain_later_delta_db"], 0.0, delta=0.005)
+
+    def test_later_window_beyond_record(self):
+        write_record(self.path, tone(24.0, self.dbm, IF), stop=380e-9)
+        code, _, _ = run("tone", self.path, "--window", 100e-9, 200e-9, "--dbm", self.dbm, "--later", 200e-9)
+        self.assertNotEqual(code, 0)
+
+
 class BandTest(RecordTest):
     """LO at 0.5 GHz from a 1 GHz clock: 8 ns frames, 125 MS/s, the tone at 0.510 GHz."""
     period = 8e-9

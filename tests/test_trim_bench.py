@@ -140,6 +140,13 @@ class HeldCodes(unittest.TestCase):
             self.assertAlmostEqual(stop - start, trim_bench.WINDOW_S)
             self.assertAlmostEqual(after - stop, trim_bench.SETTLE_S)
 
+    def test_later_holds_each_code_longer(self):
+        spans = trim_bench.windows(3, 300e-9)
+        plain = trim_bench.windows(3)
+        self.assertAlmostEqual(spans[0][0], plain[0][0])
+        for (start, stop), (after, _) in zip(spans, spans[1:]):
+            self.assertAlmostEqual(after - stop, trim_bench.SETTLE_S + 300e-9)
+
 
 class SettlingWindows(unittest.TestCase):
     """IF pins that settle with the read pole, a gain step at each code change and a -28 dBc image."""

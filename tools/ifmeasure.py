@@ -318,7 +318,16 @@ def run_tone(arguments):
     times, values = samples(arguments.file, arguments.rate)
     gain, rejection = tone(times, values, *arguments.window, arguments.dbm, (), arguments.lo, arguments.rate,
                            arguments.min_samples)
-    print_figures([("gain_db", decibels(gain)), ("image_rejection_db", rejection)])
+    figures = [("gain_db", decibels(gain)), ("image_rejection_db", rejection)]
+
+    # the same window later in the record, to show it settled
+    if arguments.later is not None:
+        start, stop = (edge + arguments.later for edge in arguments.window)
+        later_gain, later_rejection = tone(times, values, start, stop, arguments.dbm, (), arguments.lo,
+                                           arguments.rate, arguments.min_samples)
+        figures += [("gain_later_delta_db", decibels(later_gain) - decibels(gain)),
+                    ("image_rejection_later_delta_db", later_rejection - rejection)]
+    print_figures(figures)
 
 
 def run_iip3(arguments):
@@ -364,6 +373,8 @@ def parser():
     single.add_argument("file")
     single.add_argument("--window", nargs=2, type=float, required=True, metavar=("T0", "T1"))
     single.add_argument("--dbm", type=float, required=True)
+    single.add_argument("--later", type=float, metavar="SECONDS",
+                        help="also read the window this much later and print the differences")
     single.set_defaults(run=run_tone)
 
     pair = commands.add_parser("iip3", parents=[plan],

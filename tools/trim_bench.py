@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Gain trim of the whole macro: the trim logic searches at 27 C and 1.8 V, then the held code is measured at the corner."""
 
+import argparse
 import math
 import os
 import re
@@ -66,14 +67,15 @@ def largest_step(gains):
     return max(steps)
 
 
-def windows(count):
-    """(start, stop) of each measurement window, after the start-up and a settling time for each code."""
+def windows(count, later=0.0):
+    """(start, stop) of each measurement window, after the start-up and a settling time for each code.
+    With later, each code is held that much longer, for a second reading of its window."""
     spans = []
     time = START_S
     for _ in range(count):
         time += SETTLE_S
         spans.append((time, time + WINDOW_S))
-        time += WINDOW_S
+        time += WINDOW_S + later
     return spans
 
 
@@ -278,16 +280,19 @@ def search(bench):
     return code, gains
 
 
-def hold(bench, codes):
-    """The listed codes, one window each, in one transient at the corner."""
+def hold(bench, codes, later=0.0):
+    """The listed codes, one window each, in one transient at the corner. With later, each window
+    is read again that much later under the same code, and the differences are returned too."""
     bench.load("held", False, {"code": codes[0], "tone_dbm": TONE_DBM}, "tone.inc")
-    spans = windows(len(codes))
-    bench.start(spans[-1][1] + 1e-9)
-    gains = {}
+    spans = windows(len(codes), later)
+    bench.start(spans[-1][1] + later + 1e-9)
+    gains, deltas = {}, {}
     for code, span in zip(codes, spans):
         bench.set_code(code, bench.vdd)
         gains[code] = bench.gain_db(span)
-    return gains
+        if later:
+            deltas[code] = bench.gain_db((span[0] + later, span[1] + later)) - gains[code]
+    return (gains, deltas) if later else gains
 
 
 FAILURES = (KeyError, ValueError, OSError, TrimError, ngshared.SimulationError, ifmeasure.MeasureError)
@@ -300,11 +305,19 @@ def print_search(searched, fuse=None):
         print(f"fuse word {fuse:07b} (parity, code)")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--later", type=float, metavar="SECONDS",
+                        help="hold each code this much longer and read its window again")
+    arguments = parser.parse_args(argv)
+    deltas = {}
     try:
         bench = Bench()
         code, searched = search(bench)
-        gains = hold(bench, held_codes(code))
+        if arguments.later:
+            gains, deltas = hold(bench, held_codes(code), arguments.later)
+        else:
+            gains = hold(bench, held_codes(code))
         figures = {"trim_code": code, "gain_db": gains[code], "step_db": largest_step(gains),
                    "range_up_db": gains[0] - gains[32], "range_down_db": gains[32] - gains[CODES - 1]}
     except FAILURES as error:
@@ -313,6 +326,10 @@ def main():
     print_search(searched, bench.fuse)
     for held, gain in gains.items():
         print(f"held code {held}: {gain:.3f} dB")
+    for held, delta in deltas.items():
+        print(f"held code {held} later: {delta:+.4f} dB")
+    if deltas:
+        figures["held_later_delta_max_db"] = max(deltas.values(), key=abs)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
