@@ -115,7 +115,7 @@ Crossings
      - 347
      - 392
 
-Figures in bold miss a row of ``signoff/charge_sampler.toml``, and each such case is listed in ``signoff/pending``. The termination's row (45 to 55 ohm) also misses at ss_cold and ff_hot. Every block works at every crossing. The slow, hot, low-supply crossing is the weakest: Gm falls to 18.9 mS with temperature and the slow process, Cp/Cs rises to 0.114 because the transconductor's output capacitance grows there (163 fF at 100 MHz), and the untrimmed gain at code 32 falls to 19.8 dB. The conversion gain there depends on the code held from the 27 C trim of the slow process, which was not run at this crossing. The termination spreads by more than the resistor's process corner alone, because res_high_po also moves with temperature. Every phase generator figure meets the plan at every crossing, and the sequence has no error.
+Figures in bold miss a row of ``signoff/charge_sampler.toml``, and each such case is listed in ``signoff/pending``. The termination's row (45 to 55 ohm) also misses at ss_cold and ff_hot. Every block works at every crossing. The slow, hot, low-supply crossing is the weakest: Gm falls to 18.9 mS with temperature and the slow process, Cp/Cs rises to 0.114 because the transconductor's output capacitance grows there (163 fF at 100 MHz), and the untrimmed gain at code 32 falls to 19.8 dB. The code held from the 27 C trim of the slow process misses the conversion gain row's 22 dB there. The termination spreads by more than the resistor's process corner alone, because res_high_po also moves with temperature. Every phase generator figure meets the plan at every crossing, and the sequence has no error.
 
 Mismatch
 --------

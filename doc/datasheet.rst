@@ -78,7 +78,7 @@ The gain is trimmed once on each die at 27 C and 1.8 V. The trim logic runs the 
 
 5. Repeat step 4 until six decisions have been taken. done rises and busy falls within 4 frames of the sixth rising edge of decide.
 6. Read fuse[6:0], the word {parity, code}. Its number of ones must be odd and its low six bits must equal the code pins. A word that fails either check, or a search that does not end, is a reject.
-7. Measure the gain at the result, which the code pins hold, from 25 samples (100 ns, a whole IF period) after the settling of step 4a. It must lie within 24 +/-0.15 dB, which is the search residue of half a nominal step (0.116 dB) and 0.03 dB of decision error, so that the drift budget of the held gain (1.2 dB for temperature and 0.2 dB for supply) still leaves the part within 22 to 26 dB at every corner. This check also decides a result of 0, which is never a trial, and of 63. A die outside it is rejected unblown.
+7. Measure the gain at the result, which the code pins hold, from 25 samples (100 ns, a whole IF period) after the settling of step 4a. It must lie within 24 +/-0.15 dB, which is the search residue of half a nominal step (0.116 dB) and 0.03 dB of decision error, so that the drift budget of the held gain (1.2 dB for temperature and 0.2 dB for supply) leaves the part within 22 to 26 dB at tt, ss_cold and ff_hot. At ss, 85 C and 1.7 V the held gain falls below 22 dB (``signoff/pending``). This check also decides a result of 0, which is never a trial, and of 63. A die outside it is rejected unblown.
 8. Blow the fuse word.
 9. Checks after fusing. Power the die down, repeat step 1, and check that fused rises and that the code pins show the low six bits of the blown word. Repeat the measurement of step 7, with the same limits. The image at -10 MHz must be at least 25 dB below the wanted tone.
 
@@ -113,7 +113,7 @@ The real-number model of the whole macro (``model/``) and its parameters, equati
 Figures
 -------
 
-The corners are those of the specification (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -40 C, high resistance and capacitance; ff_hot: ff, 1.9 V, 85 C, low resistance and capacitance). The tone is 1.010 GHz at -30 dBm with LO at 1 GHz. The source column says what was simulated: transistors with the transconductor and the switch bank extracted and the other blocks schematic, the real-number model with parameters from block simulations at the same corner, or the trim logic in Icarus and through the stock flow. The linearity and blocker rows run at the code that the trim logic finds at 27 C and 1.8 V of the same process. Every figure was made by ``signoff sim`` of the named bench, and CI reruns each on every landing (``README.md`` names the last run).
+The corners are those of the specification (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, -40 C, high resistance and capacitance; ff_hot: ff, 1.9 V, 85 C, low resistance and capacitance). The tone is 1.010 GHz at -30 dBm with LO at 1 GHz. The source column says what was simulated: transistors with the transconductor and the switch bank extracted and the other blocks schematic, the real-number model with parameters from block simulations at the same corner, or the trim logic in Icarus and through the stock flow. The out-of-band IIP3 and blocker rows run at the code that the trim logic finds at 27 C and 1.8 V of the same process. The model's in-band IIP3 is read at code 32. Every figure was made by ``signoff sim`` of the named bench, and CI reruns each on every landing (``README.md`` names the last run).
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ The corners are those of the specification (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V,
      - -7.3
      - -11.3
      - -6.1
-     - model
+     - model, code 32
      - model
    * - Model gain at code 32, dB
      - at least 20 (project)
@@ -276,7 +276,7 @@ The corners are those of the specification (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V,
 
 With the trim logic in the loop, the search of bench trim at 27 C and 1.8 V read 23.94 dB at code 25 for tt, 24.07 dB at code 20 for ss and 23.92 dB at code 28 for ff, and the logic handed over the fuse words 0011001, 1010100 and 0011100, each with odd parity. Held at the corner the codes drift from their trim by +0.01 dB at tt, +0.61 dB at ss_cold and -0.62 dB at ff_hot, against the plan's 1.2 dB for temperature and 0.2 dB for supply. Code 1 reads 0.09 dB above code 0 at tt and 0.15 dB at ff_hot, where the output node's charge sharing outweighs the last unit. The noise figure is an estimate from ``.noise`` of the termination and transconductor, folded through the sampler's alias response, plus the kT/C of reset and read referred through the conversion gain of the same run (``doc/measurement.rst``). ngspice has no periodic noise analysis. The desense is measured with the wanted tone on in both records.
 
-The model's in-band IIP3 meets its row at every corner, but the same model reads the out-of-band IIP3 2.1 to 2.9 dB above the transistors (``doc/blocks/model.rst``), so the in-band figures may be optimistic by about as much. Even so the worst, -11.3 dBm at ss_cold, stays above -15 dBm. The trim logic's testbench runs a search against the model with the parameters of each corner and with Gm scaled to put the target from code 2 to code 61, and finds 26, 25 and 24 at tt, ss_cold and ff_hot. These differ from the transistor codes by one because the model reads 0.1 dB above the transistors.
+The model's in-band IIP3 meets its row at every corner, but the same model reads the out-of-band IIP3 2.1 to 2.9 dB above the transistors (``doc/blocks/model.rst``), so the in-band figures may be optimistic by about as much. These in-band figures are also at code 32. A trimmed part holds a lower code with more gain, so they overstate its in-band IIP3 and its margin to -15 dBm. The trim logic's testbench runs a search against the model with the parameters of each corner and with Gm scaled to put the target from code 2 to code 61, and finds 26, 25 and 24 at tt, ss_cold and ff_hot. These differ from the transistor codes by one because the model reads 0.1 dB above the transistors.
 
 The main bench gives the same figures from three divider start states (slots 14, 4 and 10), sampled by frame alone: 22.86 dB of gain each time and 30.73 to 30.74 dB of image rejection at tt.
 
@@ -386,4 +386,4 @@ Against the plan
 Open items
 ----------
 
-Every open item is listed in ``signoff/pending`` with its figure, and CI prints the list. Cp/Cs exceeds 0.1 at ff_hot, the power-up settling misses the project's 200 ns, and the termination, which has no trim, leaves the project's 45 to 55 ohm at ss_cold (55.3 ohm) and ff_hot (44.0 ohm) with the res_high_po corner. The model's out-of-band IIP3 stays 2.1 to 2.9 dB above the transistors, so its in-band figures may be optimistic by as much. At ss_cold and 1.7 V the PMOS cascode bias branch of the transconductor leaves saturation. At the crossings of the specification's ranges the untrimmed gain falls to 19.8 dB at ss, 85 C and 1.7 V, Gm falls below 20 mS at two crossings, Cp/Cs exceeds 0.1 at three, and the termination reads 41.8 to 58.1 ohm (``doc/crossings.rst``).
+Every open item is listed in ``signoff/pending`` with its figure, and CI prints the list. Cp/Cs exceeds 0.1 at ff_hot, the power-up settling misses the project's 200 ns, and the termination, which has no trim, leaves the project's 45 to 55 ohm at ss_cold (55.3 ohm) and ff_hot (44.0 ohm) with the res_high_po corner. The model's out-of-band IIP3 stays 2.1 to 2.9 dB above the transistors, so its in-band figures may be optimistic by as much. They are also read at code 32, and a trimmed part holds a lower code with more gain and less in-band IIP3. At ss_cold and 1.7 V the PMOS cascode bias branch of the transconductor leaves saturation. At the crossings of the specification's ranges the untrimmed gain falls to 19.8 dB at ss, 85 C and 1.7 V and the held code misses the 22 dB of the conversion gain row there. Gm falls below 20 mS at two crossings, Cp/Cs exceeds 0.1 at three, and the termination reads 41.8 to 58.1 ohm (``doc/crossings.rst``).

@@ -129,7 +129,7 @@ Because the eight windows fit inside one 4 ns frame, the sum of \|H(f + n fs)\|^
 Testbench
 ~~~~~~~~~
 
-``bench/noise.sp`` holds the termination and the transconductor with bench references, and its outputs are held at vcmo.
+``bench/noise.sp`` holds the termination, the transconductor and the bias block, and its outputs are held at vcmo.
 
 .. list-table::
    :header-rows: 1
@@ -139,10 +139,12 @@ Testbench
      - Value
    * - Source
      - 100 ohm differential, two 50 ohm resistors, balanced about ground by two controlled sources from one AC source (vin), 100 pF coupling per side
+   * - Bias
+     - ``xbias``, fed 50 uA into iref from a source with 1 Mohm and 1 pF beside it. It makes ign (100 uA) and vcmi. Its own vcmo output is left unconnected
    * - Termination
-     - ``xterm``, vcmi from a 0.9 V bench source
+     - ``xterm``, vcmi from the bias block
    * - Transconductor
-     - ``xgm``, 100 uA into ign, vcmo from a 0.6 V bench source
+     - ``xgm``, ign from the bias block, vcmo from a bench source at vdd/3, the value of the bias block's ladder
    * - Outputs
      - Held at vcmo through 0 V sources. Noiseless current-controlled sources turn the two currents into senp and senn, so v(senp, senn) is the differential short-circuit output current (1 V per A)
    * - Analyses
@@ -163,7 +165,7 @@ Testbench
 
 The source resistors are noiseless in the testbench. Their noise is put in by the post script as 4 k x 290 K x 100 ohm x source_gain^2, which holds for a balanced circuit. The plan called for source resistors at an instance temperature of 16.85 C. This ngspice adds the nominal temperature in degrees Celsius to an instance temperature in resistor noise, so such a source makes noise as at 317 K (see the failure note on the source temperature). With the source resistors noisy at the circuit temperature for one check run (bench noise, tt), their ``.noise`` contribution matched 4 k T x 100 ohm x source_gain^2 within 0.1% from 1 MHz to 40 GHz.
 
-Device contributions are grouped by instance path. A device under ``xterm`` belongs to the termination, one under ``xgm`` to the transconductor, and any other noisy device to f_other. The parts of a device (``_thermal``, ``.id`` and the like) are left out, since its total already holds them. The groups sum to onoise_spectrum within 1e-10 of it in the runs below. The poly resistors of the termination make noise in ``.noise`` (all 24 resistor elements of the 12 res_high_po units appear). The script fails if the termination group is empty, or if at 1.010 GHz it makes less than 0.5 T/290 of the source noise, which would mean silent resistor models.
+Device contributions are grouped by instance path. A device under ``xterm`` belongs to the termination, one under ``xgm`` to the transconductor, and any other noisy device to f_other. The parts of a device (``_thermal``, ``.id`` and the like) are left out, since its total already holds them. Every device total falls into one of the three groups. The poly resistors of the termination make noise in ``.noise`` (all 24 resistor elements of the 12 res_high_po units appear). The script fails if the termination group is empty, or if at 1.010 GHz it makes less than 0.5 T/290 of the source noise, which would mean silent resistor models.
 
 kT/C terms
 ~~~~~~~~~~
@@ -202,7 +204,7 @@ Output
    * - f_transconductor
      - Folded noise of the transconductor
    * - f_other
-     - Folded noise of devices outside both groups (zero in this testbench)
+     - Folded noise of devices outside both groups (the bias block and the 1 Mohm beside iref in this testbench)
    * - f_ktc
      - Reset and read kT/C referred to the input
    * - fold_white
@@ -210,44 +212,22 @@ Output
 
 The script exits non-zero and prints nothing on standard output when a file or column is missing, a line is garbled or not finite, the sweep does not reach from 10 MHz or lower to 20 GHz or higher, gm, the conversion gain or the leg capacitance is not positive, the termination is silent, or the device contributions exceed the total.
 
-The estimate leaves out the charge partition of the integration and dump switches on the output capacitance, the noise of the bias block (the testbench feeds ign from an ideal source), clock jitter and the ADC.
+The estimate leaves out the charge partition of the integration and dump switches on the output capacitance, the noise of the vcmo ladder (the testbench holds vcmo with a bench source), clock jitter and the ADC.
 
 Results
 ~~~~~~~
 
-The figures below come from the schematic (bench noise, one run per corner, with vcmi at 2 vdd/3 and vcmo at vdd/3 as the bias ladder makes them). The specification allows at most 12 dB.
+The figures below are those that the datasheet quotes, from ``signoff sim`` of bench noise at each corner on the circuits of the revision that the README names, with the transconductor and the switch bank extracted and the other blocks schematic. The specification allows at most 12 dB.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 14 14 16 10 14
+   :widths: 12 10
 
    * - Corner
      - nf_db
-     - f_source_folded
-     - f_termination
-     - f_transconductor
-     - f_ktc
-     - gm at 1.010 GHz (mS)
    * - tt
-     - 12.24
-     - 1.16
-     - 2.25
-     - 11.57
-     - 0.78
-     - 38.6
+     - 10.5
    * - ss_cold
-     - 10.56
-     - 1.14
-     - 1.56
-     - 7.20
-     - 0.48
-     - 41.4
+     - 9.1
    * - ff_hot
-     - 13.94
-     - 1.17
-     - 3.05
-     - 18.13
-     - 1.41
-     - 33.4
-
-The noise figure misses the limit at tt and ff_hot. The plan expected 10.6 dB at tt with a transconductor share of 6.2 (2.47 x 2.5), against 11.6 here, and gm at 1.010 GHz is 38.6 mS against the planned 44 mS, which also lifts f_ktc. The folded source share stays below the white 1.48 because the coupling capacitors and the input capacitance filter the source noise away from 1.010 GHz. Less than 0.4% of F is taken beyond the 40 GHz sweep at every corner.
+     - 11.8

@@ -170,7 +170,7 @@ Benches
 
 Bench model (``tools/model_bench.py inband``) prints the parameters, the model's gain at code 32 for a -30 dBm tone at 1.010 GHz (gain_db, from the +10 MHz bin of I + jQ over 200 to 1200 ns, against the matched terminated amplitude), and the in-band IIP3 from two tones at 1.004 and 1.007 GHz of -30 dBm each. The IM3 products fall on +1 and +10 MHz. A joint fit of DC, the tones, the products and their images over 1 us gives each product against the tone next to it, and inband_iip3_dbm is the lower of the two. A second record at -25 dBm gives im3_slope, which is 3 for the model's cubic.
 
-The output terms bring the model's in-band IIP3 down from the transconductor's own +1.0 dBm to -7.3 dBm at tt, -11.3 dBm at ss_cold and -6.1 dBm at ff_hot, and raise the slope of the IM3 to between 3.5 and 4.6, because go5 contributes at these levels.
+The output terms bring the model's in-band IIP3 at code 32 down from the transconductor's own +1.0 dBm to -7.3 dBm at tt, -11.3 dBm at ss_cold and -6.1 dBm at ff_hot, and raise the slope of the IM3 to between 3.5 and 4.6, because go5 contributes at these levels.
 
 Bench agreement (``tools/model_bench.py agreement``) runs the same parameters and the model's gain beside one transient of ``bench/main.sp`` at the corner, and prints gain_error_db as the magnitude of their difference. The transistor gain is read exactly as bench main reads it, from 150 to 250 ns.
 

@@ -14,4 +14,4 @@ The transconductor's input pair needs about 0.8 V of gate-source voltage, so at 
 Fix
 ---
 
-The noise testbench now sets vcmi at 2 vdd/3 and vcmo at vdd/3, as the bias ladder does at every corner, and so do the cmfb and transconductor_ac testbenches. At tt the estimate fell to 12.2 dB with a gm of 38.6 mS (bench noise, schematic).
+The noise testbench was changed to set vcmi at 2 vdd/3 and vcmo at vdd/3, as the bias ladder then did at every corner, and so were the cmfb and transconductor_ac testbenches. At tt the estimate fell to 12.2 dB with a gm of 38.6 mS (bench noise, schematic). Since vcmi comes from a replica of the input device, the noise testbench takes vcmi and ign from the bias block itself.

@@ -22,12 +22,12 @@ Figures of `signoff sim` runs of each bench at the three corners on the circuits
 |---|---|---|---|---|---|
 | Main function, image rejection (code 32) | at least 25 dB | 30.7 dB | 30.4 dB | 30.9 dB | met |
 | Untrimmed gain, code 32 | at least 20 dB | 22.9 dB | 22.7 dB | 22.7 dB | met |
-| Conversion gain, trimmed by the logic at 27 C and 1.8 V, held | 22 to 26 dB | 23.95 dB (code 25) | 24.68 dB (code 20) | 23.30 dB (code 28) | met |
+| Conversion gain, trimmed by the logic at 27 C and 1.8 V, held | 22 to 26 dB | 23.95 dB (code 25) | 24.68 dB (code 20) | 23.30 dB (code 28) | met at these corners, missed at ss, 85 C, 1.7 V (open item) |
 | Trim step | at most 0.5 dB | 0.22 dB | 0.22 dB | 0.22 dB | met |
 | Out-of-band IIP3 (1.10 and 1.19 GHz), at the held code | at least -12 dBm | -8.8 dBm | -11.6 dBm | -6.8 dBm | met |
 | Out-of-band IIP3, stretch at tt | at least -8 dBm | -8.8 dBm | | | missed (stretch, gates nothing) |
 | Desense under a -27 dBm blocker, at the held code | at most 1 dB | 0.39 dB | 0.74 dB | 0.22 dB | met |
-| In-band IIP3 (model) | at least -15 dBm | -7.3 dBm | -11.3 dBm | -6.1 dBm | met, the model may be 2 to 3 dB optimistic (open item) |
+| In-band IIP3 (model, code 32) | at least -15 dBm | -7.3 dBm | -11.3 dBm | -6.1 dBm | met at code 32 (a trimmed part holds a lower code with more gain), and the model may be 2 to 3 dB optimistic (open item) |
 | Noise figure (estimate from .noise, alias folding and kT/C) | at most 12 dB | 10.5 dB | 9.1 dB | 11.8 dB | met |
 | Supply power at tt | at most 28 mW | 22.4 mW | | | met |
 | Model agreement, model gain minus transistor gain at code 32 | at most 1 dB | 0.11 dB | 0.11 dB | 0.07 dB | met |
@@ -49,7 +49,7 @@ The held code drifts from its 27 C, 1.8 V trim by +0.01 dB at tt, +0.61 dB at ss
 | vcmi buffer phase margin | at least 45 deg | 92.1 | 95.4 | 91.6 | met |
 | Phase generator sequence errors, from .ic and from a supply ramp | 0 | 0 | 0 | 0 | met |
 
-Outside CI (`doc/crossings.rst`, transconductor and switch bank extracted): 30 mismatch samples of main at tt (`make mismatch`) give an untrimmed gain of 21.07 to 23.12 dB (standard deviation 0.39 dB) and an image rejection of 29.47 to 31.56 dB (0.49 dB), all within their rows; CI runs six samples. At the crossings (`make crossings`) every block works, but the slow, hot, low-supply crossing reads 19.8 dB untrimmed with Gm 18.9 mS, Gm is 19.5 mS at ff, 85 C, 1.7 V, Cp/Cs exceeds 0.1 at three crossings, and the termination reads 41.8 and 58.1 ohm at the fast-cold and slow-hot crossings; each case is listed in `signoff/pending`. The out-of-band IIP3 reads -9.6 dBm with -35 dBm tones against -8.8 dBm with -30 dBm tones at tt (`make slope`).
+Outside CI (`doc/crossings.rst`, transconductor and switch bank extracted): 30 mismatch samples of main at tt (`make mismatch`) give an untrimmed gain of 21.07 to 23.12 dB (standard deviation 0.39 dB) and an image rejection of 29.47 to 31.56 dB (0.49 dB), all within their rows; CI runs six samples. At the crossings (`make crossings`) every block works, but the slow, hot, low-supply crossing reads 19.8 dB untrimmed with Gm 18.9 mS and the held code misses the 22 dB of the conversion gain row there, Gm is 19.5 mS at ff, 85 C, 1.7 V, Cp/Cs exceeds 0.1 at three crossings, and the termination reads 41.8 and 58.1 ohm at the fast-cold and slow-hot crossings; each case is listed in `signoff/pending`. The out-of-band IIP3 reads -9.6 dBm with -35 dBm tones against -8.8 dBm with -30 dBm tones at tt (`make slope`).
 
 | Quantity | Figure | Run |
 |---|---|---|
