@@ -3,6 +3,7 @@ import json
 import math
 import os
 import random
+import re
 import subprocess
 import sys
 import tempfile
@@ -93,6 +94,25 @@ def logic_search(answers):
         code = bench.code_at(time, 1.8)
         fuse = bench.word([f"fuse{bit}" for bit in reversed(range(7))], time, 1.8)
         return trials, done, code, fuse
+
+
+class CosimWrapper(unittest.TestCase):
+    # d_cosim maps the ports of the top module by position
+    def ports(self, path):
+        text = Path(path).read_text()
+        header = re.search(r"module\s+\w+\s*\((.*?)\);", text, re.S)[1]
+        return [re.findall(r"(\w+)\s*$", line.split("//")[0].strip().rstrip(","))[0]
+                for line in header.splitlines() if line.split("//")[0].strip()]
+
+    def test_same_ports_in_the_same_order(self):
+        logic = self.ports(ROOT / trim_bench.LOGIC)
+        self.assertEqual(logic[:3], ["clk", "rst_n", "start"])
+        self.assertEqual(self.ports(ROOT / trim_bench.COSIM_WRAPPER), logic)
+
+    def test_compiles_with_the_wrapper_on_top(self):
+        with tempfile.TemporaryDirectory() as folder:
+            target = trim_bench.compile_logic(ROOT, folder)
+            self.assertIn("trim_sar_cosim", target.read_text(errors="replace"))
 
 
 class LogicInTheLoop(unittest.TestCase):

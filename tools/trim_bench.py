@@ -30,6 +30,7 @@ WINDOW_S = 12 * ifmeasure.FRAME_S
 # tester strobes: the logic takes a strobe through two flops and an edge detector, so the
 # code moves on the third frame edge after its rising edge, plus the registers' clock to output
 LOGIC = Path("rtl") / "trim_sar.sv"
+COSIM_WRAPPER = Path("bench") / "trim_sar_cosim.sv"
 LOGIC_DELAY_S = 300e-12
 XTRTOL = 7
 STROBE_S = 3 * ifmeasure.FRAME_S
@@ -98,10 +99,11 @@ def odd_parity(word, width=FUSE_BITS):
 
 
 def compile_logic(root, folder):
-    """The trim logic compiled by icarus for d_cosim; returns the path of the compiled file."""
+    """The trim logic in its d_cosim wrapper, compiled by icarus; returns the path of the compiled file."""
     target = Path(folder).resolve() / "trim_sar.vvp"
+    sources = [str(Path(root) / COSIM_WRAPPER), str(Path(root) / LOGIC)]
     try:
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(target), str(Path(root) / LOGIC)],
+        result = subprocess.run(["iverilog", "-g2012", "-s", "trim_sar_cosim", "-o", str(target), *sources],
                                 capture_output=True, text=True, timeout=120)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise TrimError(f"iverilog did not run: {error}")

@@ -109,4 +109,4 @@ Registers
 Verification
 ------------
 
-``tools/logic_bench.py`` runs the logic in Icarus around the real-number model of the macro with the model's parameters of every corner, and a reset test that fails on any unknown output (benches trim_logic). ``tools/trim_bench.py`` runs the same source through ngspice's d_cosim in the transistor-level trim bench, where the tester's above bit is formed from the IF samples of the simulated macro. ``tools/flow_bench.py`` takes it through the kit's stock OpenROAD flow (bench trim_flow).
+``tools/logic_bench.py`` runs the logic in Icarus around the real-number model of the macro with the model's parameters of every corner, and a reset test that fails on any unknown output (benches trim_logic). ``tools/trim_bench.py`` runs the same source through ngspice's d_cosim in the transistor-level trim bench, where the tester's above bit is formed from the IF samples of the simulated macro. There the logic sits in ``bench/trim_sar_cosim.sv``, which drives each output high and then low in the first 0.3 ns because d_cosim starts its record of the outputs from uncleared memory (``doc/failures``, note on the lost output change). ``tools/flow_bench.py`` takes it through the kit's stock OpenROAD flow (bench trim_flow).
