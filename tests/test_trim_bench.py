@@ -97,22 +97,21 @@ def logic_search(answers):
 
 
 class CosimWrapper(unittest.TestCase):
-    # d_cosim maps the ports of the top module by position
-    def ports(self, path):
-        text = Path(path).read_text()
-        header = re.search(r"module\s+\w+\s*\((.*?)\);", text, re.S)[1]
-        return [re.findall(r"(\w+)\s*$", line.split("//")[0].strip().rstrip(","))[0]
-                for line in header.splitlines() if line.split("//")[0].strip()]
+    # d_cosim maps the ports of the top module by position, and ivlng takes the first top module
+    def port_lines(self, path):
+        header = re.search(r"module\s+\w+\s*\((.*?)\);", Path(path).read_text(), re.S)[1]
+        return [" ".join(line.strip().rstrip(",").split()) for line in header.splitlines() if line.strip()]
 
-    def test_same_ports_in_the_same_order(self):
-        logic = self.ports(ROOT / trim_bench.LOGIC)
-        self.assertEqual(logic[:3], ["clk", "rst_n", "start"])
-        self.assertEqual(self.ports(ROOT / trim_bench.COSIM_WRAPPER), logic)
+    def test_same_port_declarations_in_the_same_order(self):
+        logic = self.port_lines(ROOT / trim_bench.LOGIC)
+        self.assertEqual(logic[0], "input logic clk")
+        self.assertEqual(self.port_lines(ROOT / trim_bench.COSIM_WRAPPER), logic)
 
-    def test_compiles_with_the_wrapper_on_top(self):
+    def test_wrapper_is_the_only_top_module(self):
         with tempfile.TemporaryDirectory() as folder:
-            target = trim_bench.compile_logic(ROOT, folder)
-            self.assertIn("trim_sar_cosim", target.read_text(errors="replace"))
+            compiled = trim_bench.compile_logic(ROOT, folder).read_text(errors="replace")
+        tops = re.findall(r'\.scope module, "(\w+)" "\w+" [\d ]+;', compiled)
+        self.assertEqual(tops, ["trim_sar_cosim"])
 
 
 class LogicInTheLoop(unittest.TestCase):
